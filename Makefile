@@ -1,0 +1,33 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := tamsa_sampler tamsa_ota tamsa_lvtail tamsa_cmfb tamsa_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/tamsa.toml
+PYTHON ?= python3
+
+.PHONY: all netlist sim test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a writable HOME/.xschem and an in-memory undo when runs overlap
+build/netlist/%.spice: schematic/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+sim: netlist
+	signoff sim $(CONFIG) function --corner tt --samples 0
+
+test:
+	$(PYTHON) -m pytest -q meas/tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+TAMSA held output against a +-150 mV input common-mode shift
+.include spice/tamsa.sp
+
+* supply and references
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vocm vocm_s 0 0.85
+rocm vocm_s vocm 100
+vcmi vcmi_s 0 0.30
+rcmi vcmi_s vcmi 100
+
+* clocks, 0.3 ns edges through 200 ohm
+vphi1 phi1_s 0 pulse(0 {vdd} 0 0.3n 0.3n 45.7n 100n)
+vphi1e phi1e_s 0 pulse(0 {vdd} 0 0.3n 0.3n 44.7n 100n)
+vphi2 phi2_s 0 pulse(0 {vdd} 48n 0.3n 0.3n 49.7n 100n)
+rphi1 phi1_s phi1 200
+rphi1e phi1e_s phi1e 200
+rphi2 phi2_s phi2 200
+
+* input: zero while settling, then -0.4, 0 and +0.4 V at VICM 0.90, 0.75 and 1.05 V
+vdiff vd 0 pwl(0 0 460n 0 461n -0.4 560n -0.4 561n 0 660n 0 661n 0.4 760n 0.4 761n -0.4 860n -0.4 861n 0
++ 960n 0 961n 0.4 1060n 0.4 1061n -0.4 1160n -0.4 1161n 0 1260n 0 1261n 0.4)
+vcomm vc 0 pwl(0 0.9 760n 0.9 761n 0.75 1060n 0.75 1061n 1.05)
+bsp sinp 0 v = v(vc) + v(vd)/2
+bsn sinn 0 v = v(vc) - v(vd)/2
+rsp sinp vinp 50
+rsn sinn vinn 50
+
+xdut vdd 0 vinp vinn voutp voutn phi1 phi1e phi2 iref vocm vcmi tamsa
+clp voutp 0 1p
+cln voutn 0 1p
+
+.control
+set num_threads=1
+save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn)
+tran 0.1n 1400n 0 0.5n
+let vid = v(sinp) - v(sinn)
+let vic = (v(sinp) + v(sinn))/2
+let vod = v(voutp) - v(voutn)
+let phi2 = v(phi2)
+let phi1e = v(phi1e)
+set wr_singlescale
+set wr_vecnames
+wrdata held.txt phi2 phi1e vid vod vic
+.endc
+.end

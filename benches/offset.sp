@@ -1,0 +1,45 @@
+TAMSA input-referred hold offset, one mismatch sample a run
+.include spice/tamsa.sp
+
+* supply and references
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vocm vocm_s 0 0.85
+rocm vocm_s vocm 100
+vcmi vcmi_s 0 0.30
+rcmi vcmi_s vcmi 100
+
+* clocks, 0.3 ns edges through 200 ohm
+vphi1 phi1_s 0 pulse(0 {vdd} 0 0.3n 0.3n 45.7n 100n)
+vphi1e phi1e_s 0 pulse(0 {vdd} 0 0.3n 0.3n 44.7n 100n)
+vphi2 phi2_s 0 pulse(0 {vdd} 48n 0.3n 0.3n 49.7n 100n)
+rphi1 phi1_s phi1 200
+rphi1e phi1e_s phi1e 200
+rphi2 phi2_s phi2 200
+
+* input: zero while settling, then +0.25, 0 and -0.25 V at VICM 0.9 V
+vdiff vd 0 pwl(0 0 460n 0 461n 0.25 560n 0.25 561n 0 660n 0 661n -0.25)
+vcomm vc 0 0.9
+bsp sinp 0 v = v(vc) + v(vd)/2
+bsn sinn 0 v = v(vc) - v(vd)/2
+rsp sinp vinp 50
+rsn sinn vinn 50
+
+xdut vdd 0 vinp vinn voutp voutn phi1 phi1e phi2 iref vocm vcmi tamsa
+clp voutp 0 1p
+cln voutn 0 1p
+
+.control
+set num_threads=1
+save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn)
+tran 0.1n 800n 0 0.5n
+let vid = v(sinp) - v(sinn)
+let vic = (v(sinp) + v(sinn))/2
+let vod = v(voutp) - v(voutn)
+let phi2 = v(phi2)
+let phi1e = v(phi1e)
+set wr_singlescale
+set wr_vecnames
+wrdata held.txt phi2 phi1e vid vod
+.endc
+.end

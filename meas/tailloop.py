@@ -1,0 +1,95 @@
+"""Tail-loop phase margin: opens z in a copy of tamsa_lvtail and runs benches/tailloop.sp.
+
+The loop of the low-voltage tail source lies wholly inside tamsa_lvtail, so the injection point
+z can't be reached from a deck. The copy keeps every device of the cell's netlist (schematic or
+extracted) and moves the gates that sit on z to a new net, z_gate.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+from record import MeasError, main, run_folder
+
+CELL = "tamsa_lvtail"
+NET = "z"
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def open_cell(netlist, cell=CELL, net=NET):
+    """The subcircuit `cell` as `cell`_open with ports net and net_gate added."""
+    lines = logical_lines(netlist)
+    start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line)), None)
+    if start is None:
+        raise MeasError(f"no .subckt {cell} in the netlist")
+    end = next((i for i in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[i])), None)
+    if end is None:
+        raise MeasError(f".subckt {cell} has no .ends")
+    header = lines[start].split()
+    body, moved = [], 0
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xXmM" and re.search(r"(?i)fet", words[5]):
+            if words[2] == net:
+                words[2] = f"{net}_gate"
+                moved += 1
+            line = " ".join(words)
+        body.append(line)
+    if moved == 0:
+        raise MeasError(f"no transistor gate on {net} in {cell}")
+    if not any(net in line.split()[1:] for line in body):
+        raise MeasError(f"nothing but gates on {net} in {cell}; the driving side is missing")
+    ports = " ".join(header[2:] + [net, f"{net}_gate"])
+    return "\n".join([f".subckt {cell}_open {ports}", *body, ".ends"]) + "\n", moved
+
+
+def run():
+    folder = run_folder()
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    if not netlist_path or not header_path:
+        raise MeasError("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set")
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    cell, moved = open_cell(netlist)
+    root = os.getcwd()
+    with open(os.path.join(root, "benches", "tailloop.sp")) as handle:
+        deck = handle.read().splitlines()
+    body = []
+    for line in deck[1:]:
+        match = re.match(r"(?i)\.include\s+(\S+)", line)
+        body.append(f".include {os.path.join(root, match[1])}" if match else line)
+    vicm = os.environ.get("SIGNOFF_VICM")
+    params = [f".param vicm={vicm}"] if vicm else []
+    text = "\n".join([deck[0], f".include {header_path}", f".include {netlist_path}", cell, *[line for line in body if line.strip().lower() != ".end"], *params, ".end"])
+    path = os.path.join(folder, "tailloop_run.sp")
+    with open(path, "w") as handle:
+        handle.write(text + "\n")
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, "tailloop_run.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if re.match(r"(?i)^\s*error", line)]
+    if done.returncode != 0 or errors:
+        raise MeasError(f"ngspice failed: {' | '.join(errors[:3]) or done.returncode}")
+    figures = dict(match.groups() for match in map(FIGURE.match, log.splitlines()) if match)
+    for name in ("pm_deg", "pm_hold_deg", "pm_track_deg", "op_err_mv", "gain_hold_db"):
+        if name not in figures:
+            raise MeasError(f"ngspice printed no {name}")
+        print(f"{name} = {figures[name]}")
+    print(f"gates_moved = {moved}")
+
+
+if __name__ == "__main__":
+    main(run)
