@@ -1,62 +1,86 @@
 TAMSA common-mode loop in hold and in track, phase margin by double injection at the OTA outputs
 .include benches/hold_loop.inc
-xtail vdd 0 x vbn vbnc tamsa_lvtail
+xtail vdd 0 xt vbn vbnc tamsa_lvtail
 .param vicm=0.9
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
+save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
++ v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
++ v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
 tran 0.1n 590n 0 0.5n
-let vddv = @vsup[dc]
-let ocm = (v(voutp) + v(voutn))/2
+let vsupdc = @vsup[dc]
+set vddv = $&vsupdc
 
-* charge on the held nodes, 40 ns into the sixth hold and 40 ns into the sixth track
+* node voltages 40 ns into the sixth hold and 40 ns into the sixth track
 meas tran htp find v(topp) at=588n
 meas tran htn find v(topn) at=588n
+meas tran hop find v(voutp) at=588n
+meas tran hon find v(voutn) at=588n
 meas tran hcm find v(cmfb) at=588n
 meas tran hfp find v(xsp.flip_high) at=588n
 meas tran hfn find v(xsn.flip_high) at=588n
+meas tran hip find v(xsp.in_high) at=588n
+meas tran hin find v(xsn.in_high) at=588n
+meas tran hvp find v(vinp) at=588n
+meas tran hvn find v(vinn) at=588n
 meas tran hx find v(x) at=588n
-meas tran hocm find ocm at=588n
 meas tran ttp find v(topp) at=540n
 meas tran ttn find v(topn) at=540n
+meas tran top find v(voutp) at=540n
+meas tran ton find v(voutn) at=540n
 meas tran tcm find v(cmfb) at=540n
+meas tran tfp find v(xsp.flip_high) at=540n
+meas tran tfn find v(xsn.flip_high) at=540n
 meas tran tip find v(xsp.in_high) at=540n
 meas tran tin find v(xsn.in_high) at=540n
+meas tran tvp find v(vinp) at=540n
+meas tran tvn find v(vinn) at=540n
 meas tran tx find v(x) at=540n
-meas tran tocm find ocm at=540n
 
 * hold
-alter vhtp dc = $&htp
-alter vhtn dc = $&htn
-alter vhcm dc = $&hcm
-alter vhfp dc = $&hfp
-alter vhfn dc = $&hfn
-alter vhip dc = $&vddv
-alter vhin dc = $&vddv
-alter vphi2 dc = $&vddv
+alter vrtp dc = $&tran1.htp
+alter vrtn dc = $&tran1.htn
+alter vrop dc = $&tran1.hop
+alter vron dc = $&tran1.hon
+alter vrcm dc = $&tran1.hcm
+alter vrfp dc = $&tran1.hfp
+alter vrfn dc = $&tran1.hfn
+alter vrip dc = $&tran1.hip
+alter vrin dc = $&tran1.hin
+alter vrvp dc = $&tran1.hvp
+alter vrvn dc = $&tran1.hvn
+alter vphi1 dc = 0
+alter vphi1e dc = 0
+alter vphi2 dc = $vddv
 op
 let op_x = v(x)
 let op_ocm = (v(voutp) + v(voutn))/2
+let op_vod = v(voutp) - v(voutn)
 let op_cmfb = v(cmfb)
-let op_hold_err_mv = 1e3*max(abs(op_x - tran1.hx), abs(op_ocm - tran1.hocm))
+let ref_ocm = (tran1.hop + tran1.hon)/2
+let ref_vod = tran1.hop - tran1.hon
+let op_hold_err_mv = 1e3*max(max(abs(op_x - tran1.hx), abs(op_ocm - ref_ocm)), abs(op_vod - ref_vod))
 echo "op_hold_x = $&op_x"
 echo "op_hold_ocm = $&op_ocm"
 echo "op_hold_cmfb = $&op_cmfb"
 echo "op_hold_err_mv = $&op_hold_err_mv"
 
+* voltage, then current injection
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
-ac dec 20 100 10g
+ac dec 20 1k 10g
+let tv = -(v(xop) + v(xon))/(v(voutp) + v(voutn))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-ac dec 20 100 10g
-let tv = -(ac1.v(xop) + ac1.v(xon))/(ac1.v(voutp) + ac1.v(voutn))
-let idrv = (ac2.i(vinjp) + ac2.i(vinjn))/2
+ac dec 20 1k 10g
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+let idrv = (i(vinjp) + i(vinjn))/2
 let ti = idrv/(1 - idrv)
-let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
 let gain_hold_db = db(loop_mag[0])
@@ -64,25 +88,31 @@ echo "gain_hold_db = $&gain_hold_db"
 meas ac fc_hold_hz when loop_mag=1 fall=1
 meas ac ph_hold find loop_ph at=fc_hold_hz
 let pm_hold_deg = 180 + ph_hold
+echo "pm_hold_deg = $&pm_hold_deg"
 
 * track: reset switch on, Cs on the inputs, refresh capacitors across the sense capacitors
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-alter vhtp dc = $&tran1.ttp
-alter vhtn dc = $&tran1.ttn
-alter vhcm dc = $&tran1.tcm
-alter vhfp dc = $&vddv
-alter vhfn dc = $&vddv
-alter vhip dc = $&tran1.tip
-alter vhin dc = $&tran1.tin
+alter vrtp dc = $&tran1.ttp
+alter vrtn dc = $&tran1.ttn
+alter vrop dc = $&tran1.top
+alter vron dc = $&tran1.ton
+alter vrcm dc = $&tran1.tcm
+alter vrfp dc = $&tran1.tfp
+alter vrfn dc = $&tran1.tfn
+alter vrip dc = $&tran1.tip
+alter vrin dc = $&tran1.tin
+alter vrvp dc = $&tran1.tvp
+alter vrvn dc = $&tran1.tvn
 alter vphi2 dc = 0
-alter vphi1 dc = $&vddv
-alter vphi1e dc = $&vddv
+alter vphi1 dc = $vddv
+alter vphi1e dc = $vddv
 op
 let op_x = v(x)
 let op_ocm = (v(voutp) + v(voutn))/2
+let op_vod = v(voutp) - v(voutn)
 let op_cmfb = v(cmfb)
-let op_track_err_mv = 1e3*max(abs(op_x - tran1.tx), abs(op_ocm - tran1.tocm))
+let ref_ocm = (tran1.top + tran1.ton)/2
+let ref_vod = tran1.top - tran1.ton
+let op_track_err_mv = 1e3*max(max(abs(op_x - tran1.tx), abs(op_ocm - ref_ocm)), abs(op_vod - ref_vod))
 echo "op_track_x = $&op_x"
 echo "op_track_ocm = $&op_ocm"
 echo "op_track_cmfb = $&op_cmfb"
@@ -90,16 +120,18 @@ echo "op_track_err_mv = $&op_track_err_mv"
 
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
-ac dec 20 100 10g
+ac dec 20 1k 10g
+let tv = -(v(xop) + v(xon))/(v(voutp) + v(voutn))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-ac dec 20 100 10g
-let tv = -(ac3.v(xop) + ac3.v(xon))/(ac3.v(voutp) + ac3.v(voutn))
-let idrv = (ac4.i(vinjp) + ac4.i(vinjn))/2
+ac dec 20 1k 10g
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+let idrv = (i(vinjp) + i(vinjn))/2
 let ti = idrv/(1 - idrv)
-let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
 let gain_track_db = db(loop_mag[0])
@@ -107,11 +139,9 @@ echo "gain_track_db = $&gain_track_db"
 meas ac fc_track_hz when loop_mag=1 fall=1
 meas ac ph_track find loop_ph at=fc_track_hz
 let pm_track_deg = 180 + ph_track
-
-echo "pm_hold_deg = $&ac2.pm_hold_deg"
 echo "pm_track_deg = $&pm_track_deg"
 let pm_deg = min(ac2.pm_hold_deg, pm_track_deg)
-let op_err_mv = max(op1.op_hold_err_mv, op_track_err_mv)
+let op_err_mv = max(op1.op_hold_err_mv, op2.op_track_err_mv)
 echo "op_err_mv = $&op_err_mv"
 echo "pm_deg = $&pm_deg"
 .endc

@@ -1,72 +1,91 @@
 TAMSA differential hold loop, phase margin by double injection at the OTA outputs
 .include benches/hold_loop.inc
-xtail vdd 0 x vbn vbnc tamsa_lvtail
+xtail vdd 0 xt vbn vbnc tamsa_lvtail
 .param vicm=0.9
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
+save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
++ v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
++ v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
 tran 0.1n 590n 0 0.5n
+let vsupdc = @vsup[dc]
+set vddv = $&vsupdc
 
-* charge on the held nodes, 40 ns into the sixth hold
-let ocm = (v(voutp) + v(voutn))/2
+* node voltages 40 ns into the sixth hold and 40 ns into the sixth track
 meas tran htp find v(topp) at=588n
 meas tran htn find v(topn) at=588n
+meas tran hop find v(voutp) at=588n
+meas tran hon find v(voutn) at=588n
 meas tran hcm find v(cmfb) at=588n
 meas tran hfp find v(xsp.flip_high) at=588n
 meas tran hfn find v(xsn.flip_high) at=588n
 meas tran hip find v(xsp.in_high) at=588n
 meas tran hin find v(xsn.in_high) at=588n
+meas tran hvp find v(vinp) at=588n
+meas tran hvn find v(vinn) at=588n
 meas tran hx find v(x) at=588n
-meas tran hocm find ocm at=588n
-alter vhtp dc = $&htp
-alter vhtn dc = $&htn
-alter vhcm dc = $&hcm
-alter vhfp dc = $&hfp
-alter vhfn dc = $&hfn
-alter vhip dc = $&hip
-alter vhin dc = $&hin
 
-* hold phase held by the clock sources
-let vddv = @vsup[dc]
-alter vphi2 dc = $&vddv
+* hold
+alter vrtp dc = $&tran1.htp
+alter vrtn dc = $&tran1.htn
+alter vrop dc = $&tran1.hop
+alter vron dc = $&tran1.hon
+alter vrcm dc = $&tran1.hcm
+alter vrfp dc = $&tran1.hfp
+alter vrfn dc = $&tran1.hfn
+alter vrip dc = $&tran1.hip
+alter vrin dc = $&tran1.hin
+alter vrvp dc = $&tran1.hvp
+alter vrvn dc = $&tran1.hvn
+alter vphi1 dc = 0
+alter vphi1e dc = 0
+alter vphi2 dc = $vddv
 op
-let op_topp = v(topp)
-let op_topn = v(topn)
 let op_x = v(x)
 let op_ocm = (v(voutp) + v(voutn))/2
+let op_vod = v(voutp) - v(voutn)
 let op_cmfb = v(cmfb)
-let op_err_mv = 1e3*max(abs(op_x - tran1.hx), abs(op_ocm - tran1.hocm))
-echo "op_topp = $&op_topp"
-echo "op_topn = $&op_topn"
-echo "op_x = $&op_x"
-echo "op_ocm = $&op_ocm"
-echo "op_cmfb = $&op_cmfb"
-echo "op_err_mv = $&op_err_mv"
+let ref_ocm = (tran1.hop + tran1.hon)/2
+let ref_vod = tran1.hop - tran1.hon
+let op_hold_err_mv = 1e3*max(max(abs(op_x - tran1.hx), abs(op_ocm - ref_ocm)), abs(op_vod - ref_vod))
+echo "op_hold_x = $&op_x"
+echo "op_hold_ocm = $&op_ocm"
+echo "op_hold_cmfb = $&op_cmfb"
+let op_vdd_x = $vddv - v(x)
+let op_itail_ua = 1e6*i(vtail)
+echo "op_vdd_x = $&op_vdd_x"
+echo "op_itail_ua = $&op_itail_ua"
+echo "op_hold_err_mv = $&op_hold_err_mv"
 
 * voltage, then current injection, differential
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 180
-ac dec 20 100 10g
+ac dec 20 1k 10g
+let tv = -(v(xop) - v(xon))/(v(voutp) - v(voutn))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
 alter @iinjn[acphase] = 180
-ac dec 20 100 10g
-
-let tv = -(ac1.v(xop) - ac1.v(xon))/(ac1.v(voutp) - ac1.v(voutn))
-let idrv = (ac2.i(vinjp) - ac2.i(vinjn))/2
+ac dec 20 1k 10g
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+let idrv = (i(vinjp) - i(vinjn))/2
 let ti = idrv/(1 - idrv)
-let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
-let gain_db = db(loop_mag[0])
-echo "gain_db = $&gain_db"
-meas ac fc_hz when loop_mag=1 fall=1
-meas ac ph_fc find loop_ph at=fc_hz
-let pm_deg = 180 + ph_fc
+let gain_hold_db = db(loop_mag[0])
+echo "gain_hold_db = $&gain_hold_db"
+meas ac fc_hold_hz when loop_mag=1 fall=1
+meas ac ph_hold find loop_ph at=fc_hold_hz
+let pm_hold_deg = 180 + ph_hold
+echo "pm_hold_deg = $&pm_hold_deg"
+let pm_deg = pm_hold_deg
+let op_err_mv = op1.op_hold_err_mv
+echo "op_err_mv = $&op_err_mv"
 echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -24,6 +24,8 @@ rsn sinn vinn 50
 xsp vdd 0 vinp topp voutp vcmi phi1 phi1e phi2 tamsa_sampler
 xsn vdd 0 vinn topn voutn vcmi phi1 phi1e phi2 tamsa_sampler
 xota vdd 0 topp topn xop xon x cmfb vbp vbpc vbnc vbn tamsa_ota
+* bench-only ammeter between the tail source (xt) and the pair's sources (x)
+vtail xt x dc 0
 xcmfb vdd 0 voutp voutn cmfb vocm vbcm phi1 phi2 tamsa_cmfb
 xbias vdd 0 iref vbp vbpc vbnc vbn vbcm tamsa_bias
 clp voutp 0 1p
@@ -35,18 +37,33 @@ vinjn voutn xon dc 0 ac 0
 iinjp 0 voutp dc 0 ac 0
 iinjn 0 voutn dc 0 ac 0
 
-* bench-only 1 Gohm paths to the charge-held nodes, set from the transient before .op
-vhtp htp 0 dc 0
+* bench-only 1 Gohm paths to the charge-held nodes. Each source keeps the node's charge as the
+* transient left it: top plates follow their outputs by the feedback factor, cmfb follows the
+* output common mode across the sense capacitors, boost nodes follow their switch's source.
+* .op then closes both hold loops at dc as the capacitors do. The r* sources are set from the
+* transient before .op.
+vrtp rtp 0 dc 0
+vrtn rtn 0 dc 0
+vrop rop 0 dc 0
+vron ron 0 dc 0
+vrcm rcm 0 dc 0
+vrfp rfp 0 dc 0
+vrfn rfn 0 dc 0
+vrip rip 0 dc 0
+vrin rin 0 dc 0
+vrvp rvp 0 dc 0
+vrvn rvn 0 dc 0
+bhtp htp 0 v = v(rtp) + 0.83*(v(voutp) - v(rop))
+bhtn htn 0 v = v(rtn) + 0.83*(v(voutn) - v(ron))
+bhcm hcm 0 v = v(rcm) + (v(voutp) + v(voutn) - v(rop) - v(ron))/2
+bhfp hfp 0 v = v(rfp) + v(voutp) - v(rop)
+bhfn hfn 0 v = v(rfn) + v(voutn) - v(ron)
+bhip hip 0 v = v(rip) + v(vinp) - v(rvp)
+bhin hin 0 v = v(rin) + v(vinn) - v(rvn)
 rhtp htp topp 1g
-vhtn htn 0 dc 0
 rhtn htn topn 1g
-vhcm hcm 0 dc 0
 rhcm hcm cmfb 1g
-vhfp hfp 0 dc 0
 rhfp hfp xsp.flip_high 1g
-vhfn hfn 0 dc 0
 rhfn hfn xsn.flip_high 1g
-vhip hip 0 dc 0
 rhip hip xsp.in_high 1g
-vhin hin 0 dc 0
 rhin hin xsn.in_high 1g

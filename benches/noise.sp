@@ -1,6 +1,6 @@
 TAMSA integrated differential output noise with kT/C, an estimate from .noise of the track and hold configurations
 .include benches/hold_loop.inc
-xtail vdd 0 x vbn vbnc tamsa_lvtail
+xtail vdd 0 xt vbn vbnc tamsa_lvtail
 .param vicm=0.9
 
 * charge frozen on the top plates at the phi1e fall, referred to the held output:
@@ -11,40 +11,66 @@ rsampled sampled 0 1meg
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
+save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
++ v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
++ v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
 tran 0.1n 590n 0 0.5n
-let vddv = @vsup[dc]
+let vsupdc = @vsup[dc]
+set vddv = $&vsupdc
+
+* node voltages 40 ns into the sixth hold and 40 ns into the sixth track
 meas tran htp find v(topp) at=588n
 meas tran htn find v(topn) at=588n
+meas tran hop find v(voutp) at=588n
+meas tran hon find v(voutn) at=588n
 meas tran hcm find v(cmfb) at=588n
 meas tran hfp find v(xsp.flip_high) at=588n
 meas tran hfn find v(xsn.flip_high) at=588n
+meas tran hip find v(xsp.in_high) at=588n
+meas tran hin find v(xsn.in_high) at=588n
+meas tran hvp find v(vinp) at=588n
+meas tran hvn find v(vinn) at=588n
+meas tran hx find v(x) at=588n
 meas tran ttp find v(topp) at=540n
 meas tran ttn find v(topn) at=540n
+meas tran top find v(voutp) at=540n
+meas tran ton find v(voutn) at=540n
 meas tran tcm find v(cmfb) at=540n
+meas tran tfp find v(xsp.flip_high) at=540n
+meas tran tfn find v(xsn.flip_high) at=540n
 meas tran tip find v(xsp.in_high) at=540n
 meas tran tin find v(xsn.in_high) at=540n
+meas tran tvp find v(vinp) at=540n
+meas tran tvn find v(vinn) at=540n
+meas tran tx find v(x) at=540n
 
 * hold: feedback factor from a differential drive at the outputs, then the OTA's noise
-alter vhtp dc = $&htp
-alter vhtn dc = $&htn
-alter vhcm dc = $&hcm
-alter vhfp dc = $&hfp
-alter vhfn dc = $&hfn
-alter vhip dc = $&vddv
-alter vhin dc = $&vddv
-alter vphi2 dc = $&vddv
+alter vrtp dc = $&tran1.htp
+alter vrtn dc = $&tran1.htn
+alter vrop dc = $&tran1.hop
+alter vron dc = $&tran1.hon
+alter vrcm dc = $&tran1.hcm
+alter vrfp dc = $&tran1.hfp
+alter vrfn dc = $&tran1.hfn
+alter vrip dc = $&tran1.hip
+alter vrin dc = $&tran1.hin
+alter vrvp dc = $&tran1.hvp
+alter vrvn dc = $&tran1.hvn
+alter vphi1 dc = 0
+alter vphi1e dc = 0
+alter vphi2 dc = $vddv
 op
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 180
 ac lin 1 1meg 1meg
 let beta = abs((v(topp) - v(topn))/(v(voutp) - v(voutn)))
-let beta_fb = beta[0]
-let weight = 1/beta_fb
-echo "beta = $&beta_fb"
+let weight = 1/beta
+echo "beta = $&beta"
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
+alter @vinp[acmag] = 1
+save all
 noise v(voutp, voutn) vinp dec 20 10k 10g
 setplot noise2
 let hold_uv = 1e6*onoise_total
@@ -52,16 +78,20 @@ echo "hold_uvrms = $&hold_uv"
 
 * track: the top plates open at the phi1e fall; the input switches and sources set the charge
 alter vweight dc = $&ac1.weight
-alter vhtp dc = $&tran1.ttp
-alter vhtn dc = $&tran1.ttn
-alter vhcm dc = $&tran1.tcm
-alter vhfp dc = $&vddv
-alter vhfn dc = $&vddv
-alter vhip dc = $&tran1.tip
-alter vhin dc = $&tran1.tin
+alter vrtp dc = $&tran1.ttp
+alter vrtn dc = $&tran1.ttn
+alter vrop dc = $&tran1.top
+alter vron dc = $&tran1.ton
+alter vrcm dc = $&tran1.tcm
+alter vrfp dc = $&tran1.tfp
+alter vrfn dc = $&tran1.tfn
+alter vrip dc = $&tran1.tip
+alter vrin dc = $&tran1.tin
+alter vrvp dc = $&tran1.tvp
+alter vrvn dc = $&tran1.tvn
 alter vphi2 dc = 0
-alter vphi1 dc = $&vddv
-alter vphi1e dc = $&vddv
+alter vphi1 dc = $vddv
+alter vphi1e dc = $vddv
 op
 noise v(sampled) vinp dec 20 10k 100g
 setplot noise4

@@ -33,7 +33,8 @@ set num_threads=1
 save v(vdd) i(vsup)
 tran 0.1n 2000n 0 0.5n
 * ten whole cycles after ten of start-up; iref is drawn from vsup and counted
-meas tran p_avg avg par('-v(vdd)*i(vsup)') from=1000n to=2000n
+let supply_w = -v(vdd)*i(vsup)
+meas tran p_avg avg supply_w from=1000n to=2000n
 let p_mw = 1e3*p_avg
 echo "p_mw = $&p_mw"
 .endc

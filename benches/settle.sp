@@ -1,5 +1,6 @@
 TAMSA settling of a 1 Vpp differential step into 1 pF per side
 .include spice/tamsa.sp
+.param vicm=0.9
 
 * supply and references
 vsup vdd 0 {vdd}
