@@ -8,23 +8,23 @@ set num_threads=1
 save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
-tran 0.1n 590n 0 0.5n
+tran 0.1n 1590n 0 0.5n
 let vsupdc = @vsup[dc]
 set vddv = $&vsupdc
 
-* node voltages 40 ns into the sixth hold and 40 ns into the sixth track
-meas tran htp find v(topp) at=588n
-meas tran htn find v(topn) at=588n
-meas tran hop find v(voutp) at=588n
-meas tran hon find v(voutn) at=588n
-meas tran hcm find v(cmfb) at=588n
-meas tran hfp find v(xsp.flip_high) at=588n
-meas tran hfn find v(xsn.flip_high) at=588n
-meas tran hip find v(xsp.in_high) at=588n
-meas tran hin find v(xsn.in_high) at=588n
-meas tran hvp find v(vinp) at=588n
-meas tran hvn find v(vinn) at=588n
-meas tran hx find v(x) at=588n
+* node voltages 40 ns into the sixteenth hold and track, once the common-mode refresh has converged
+meas tran htp find v(topp) at=1588n > /dev/null
+meas tran htn find v(topn) at=1588n > /dev/null
+meas tran hop find v(voutp) at=1588n > /dev/null
+meas tran hon find v(voutn) at=1588n > /dev/null
+meas tran hcm find v(cmfb) at=1588n > /dev/null
+meas tran hfp find v(xsp.flip_high) at=1588n > /dev/null
+meas tran hfn find v(xsn.flip_high) at=1588n > /dev/null
+meas tran hip find v(xsp.in_high) at=1588n > /dev/null
+meas tran hin find v(xsn.in_high) at=1588n > /dev/null
+meas tran hvp find v(vinp) at=1588n > /dev/null
+meas tran hvn find v(vinn) at=1588n > /dev/null
+meas tran hx find v(x) at=1588n > /dev/null
 
 * hold
 alter vrtp dc = $&tran1.htp
@@ -81,7 +81,9 @@ let gain_hold_db = db(loop_mag[0])
 echo "gain_hold_db = $&gain_hold_db"
 meas ac fc_hold_hz when loop_mag=1 fall=1
 meas ac ph_hold find loop_ph at=fc_hold_hz
-let pm_hold_deg = 180 + ph_hold
+* phase is taken from its low-frequency value, which is 0 for a negative loop
+let ph_dc = loop_ph[0]
+let pm_hold_deg = 180 + ph_hold - 360*floor((ph_dc + 180)/360)
 echo "pm_hold_deg = $&pm_hold_deg"
 let pm_deg = pm_hold_deg
 let op_err_mv = op1.op_hold_err_mv

@@ -16,6 +16,9 @@ rphi1 phi1_s phi1 200
 rphi1e phi1e_s phi1e 200
 rphi2 phi2_s phi2 200
 
+* a first guess that keeps .op off the state with the folding nodes up at the tail
+.nodeset v(x)={0.8 + 0.83*(0.85 - vicm)} v(voutp)=0.85 v(voutn)=0.85
+
 vinp sinp 0 {vicm}
 vinn sinn 0 {vicm}
 rsp sinp vinp 50

@@ -14,35 +14,35 @@ set num_threads=1
 save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
-tran 0.1n 590n 0 0.5n
+tran 0.1n 1590n 0 0.5n
 let vsupdc = @vsup[dc]
 set vddv = $&vsupdc
 
-* node voltages 40 ns into the sixth hold and 40 ns into the sixth track
-meas tran htp find v(topp) at=588n
-meas tran htn find v(topn) at=588n
-meas tran hop find v(voutp) at=588n
-meas tran hon find v(voutn) at=588n
-meas tran hcm find v(cmfb) at=588n
-meas tran hfp find v(xsp.flip_high) at=588n
-meas tran hfn find v(xsn.flip_high) at=588n
-meas tran hip find v(xsp.in_high) at=588n
-meas tran hin find v(xsn.in_high) at=588n
-meas tran hvp find v(vinp) at=588n
-meas tran hvn find v(vinn) at=588n
-meas tran hx find v(x) at=588n
-meas tran ttp find v(topp) at=540n
-meas tran ttn find v(topn) at=540n
-meas tran top find v(voutp) at=540n
-meas tran ton find v(voutn) at=540n
-meas tran tcm find v(cmfb) at=540n
-meas tran tfp find v(xsp.flip_high) at=540n
-meas tran tfn find v(xsn.flip_high) at=540n
-meas tran tip find v(xsp.in_high) at=540n
-meas tran tin find v(xsn.in_high) at=540n
-meas tran tvp find v(vinp) at=540n
-meas tran tvn find v(vinn) at=540n
-meas tran tx find v(x) at=540n
+* node voltages 40 ns into the sixteenth hold and track, once the common-mode refresh has converged
+meas tran htp find v(topp) at=1588n > /dev/null
+meas tran htn find v(topn) at=1588n > /dev/null
+meas tran hop find v(voutp) at=1588n > /dev/null
+meas tran hon find v(voutn) at=1588n > /dev/null
+meas tran hcm find v(cmfb) at=1588n > /dev/null
+meas tran hfp find v(xsp.flip_high) at=1588n > /dev/null
+meas tran hfn find v(xsn.flip_high) at=1588n > /dev/null
+meas tran hip find v(xsp.in_high) at=1588n > /dev/null
+meas tran hin find v(xsn.in_high) at=1588n > /dev/null
+meas tran hvp find v(vinp) at=1588n > /dev/null
+meas tran hvn find v(vinn) at=1588n > /dev/null
+meas tran hx find v(x) at=1588n > /dev/null
+meas tran ttp find v(topp) at=1540n > /dev/null
+meas tran ttn find v(topn) at=1540n > /dev/null
+meas tran top find v(voutp) at=1540n > /dev/null
+meas tran ton find v(voutn) at=1540n > /dev/null
+meas tran tcm find v(cmfb) at=1540n > /dev/null
+meas tran tfp find v(xsp.flip_high) at=1540n > /dev/null
+meas tran tfn find v(xsn.flip_high) at=1540n > /dev/null
+meas tran tip find v(xsp.in_high) at=1540n > /dev/null
+meas tran tin find v(xsn.in_high) at=1540n > /dev/null
+meas tran tvp find v(vinp) at=1540n > /dev/null
+meas tran tvn find v(vinn) at=1540n > /dev/null
+meas tran tx find v(x) at=1540n > /dev/null
 
 * hold: feedback factor from a differential drive at the outputs, then the OTA's noise
 alter vrtp dc = $&tran1.htp

@@ -12,35 +12,35 @@ set num_threads=1
 save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn) v(zamp) v(zgate) i(vinjz)
-tran 0.1n 590n 0 0.5n
+tran 0.1n 1590n 0 0.5n
 let vsupdc = @vsup[dc]
 set vddv = $&vsupdc
 
-* node voltages 40 ns into the sixth hold and 40 ns into the sixth track
-meas tran htp find v(topp) at=588n
-meas tran htn find v(topn) at=588n
-meas tran hop find v(voutp) at=588n
-meas tran hon find v(voutn) at=588n
-meas tran hcm find v(cmfb) at=588n
-meas tran hfp find v(xsp.flip_high) at=588n
-meas tran hfn find v(xsn.flip_high) at=588n
-meas tran hip find v(xsp.in_high) at=588n
-meas tran hin find v(xsn.in_high) at=588n
-meas tran hvp find v(vinp) at=588n
-meas tran hvn find v(vinn) at=588n
-meas tran hx find v(x) at=588n
-meas tran ttp find v(topp) at=540n
-meas tran ttn find v(topn) at=540n
-meas tran top find v(voutp) at=540n
-meas tran ton find v(voutn) at=540n
-meas tran tcm find v(cmfb) at=540n
-meas tran tfp find v(xsp.flip_high) at=540n
-meas tran tfn find v(xsn.flip_high) at=540n
-meas tran tip find v(xsp.in_high) at=540n
-meas tran tin find v(xsn.in_high) at=540n
-meas tran tvp find v(vinp) at=540n
-meas tran tvn find v(vinn) at=540n
-meas tran tx find v(x) at=540n
+* node voltages 40 ns into the sixteenth hold and track, once the common-mode refresh has converged
+meas tran htp find v(topp) at=1588n > /dev/null
+meas tran htn find v(topn) at=1588n > /dev/null
+meas tran hop find v(voutp) at=1588n > /dev/null
+meas tran hon find v(voutn) at=1588n > /dev/null
+meas tran hcm find v(cmfb) at=1588n > /dev/null
+meas tran hfp find v(xsp.flip_high) at=1588n > /dev/null
+meas tran hfn find v(xsn.flip_high) at=1588n > /dev/null
+meas tran hip find v(xsp.in_high) at=1588n > /dev/null
+meas tran hin find v(xsn.in_high) at=1588n > /dev/null
+meas tran hvp find v(vinp) at=1588n > /dev/null
+meas tran hvn find v(vinn) at=1588n > /dev/null
+meas tran hx find v(x) at=1588n > /dev/null
+meas tran ttp find v(topp) at=1540n > /dev/null
+meas tran ttn find v(topn) at=1540n > /dev/null
+meas tran top find v(voutp) at=1540n > /dev/null
+meas tran ton find v(voutn) at=1540n > /dev/null
+meas tran tcm find v(cmfb) at=1540n > /dev/null
+meas tran tfp find v(xsp.flip_high) at=1540n > /dev/null
+meas tran tfn find v(xsn.flip_high) at=1540n > /dev/null
+meas tran tip find v(xsp.in_high) at=1540n > /dev/null
+meas tran tin find v(xsn.in_high) at=1540n > /dev/null
+meas tran tvp find v(vinp) at=1540n > /dev/null
+meas tran tvn find v(vinn) at=1540n > /dev/null
+meas tran tx find v(x) at=1540n > /dev/null
 
 * hold
 alter vrtp dc = $&tran1.htp
@@ -91,7 +91,11 @@ let gain_hold_db = db(loop_mag[0])
 echo "gain_hold_db = $&gain_hold_db"
 meas ac fc_hold_hz when loop_mag=1 fall=1
 meas ac ph_hold find loop_ph at=fc_hold_hz
-let pm_hold_deg = 180 + ph_hold
+* the positive loop through M2 takes over above the dc range and the phase rises from its dc
+* value, so the margin is the angle between the loop gain at crossover and the negative axis
+let ph_dc = loop_ph[0]
+let ph_turn = ph_hold - ph_dc - 360*floor((ph_hold - ph_dc + 180)/360)
+let pm_hold_deg = 180 - abs(ph_turn)
 echo "pm_hold_deg = $&pm_hold_deg"
 
 * track: reset switch on, Cs on the inputs, refresh capacitors across the sense capacitors
@@ -138,7 +142,9 @@ let gain_track_db = db(loop_mag[0])
 echo "gain_track_db = $&gain_track_db"
 meas ac fc_track_hz when loop_mag=1 fall=1
 meas ac ph_track find loop_ph at=fc_track_hz
-let pm_track_deg = 180 + ph_track
+let ph_dc = loop_ph[0]
+let ph_turn = ph_track - ph_dc - 360*floor((ph_track - ph_dc + 180)/360)
+let pm_track_deg = 180 - abs(ph_turn)
 echo "pm_track_deg = $&pm_track_deg"
 let pm_deg = min(ac2.pm_hold_deg, pm_track_deg)
 let op_err_mv = max(op1.op_hold_err_mv, op2.op_track_err_mv)
