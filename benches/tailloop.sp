@@ -1,6 +1,6 @@
 TAMSA tail source loop in hold and in track, phase margin by double injection at z
 * run by meas/tailloop.py, which opens z in a copy of tamsa_lvtail: tamsa_lvtail_open has the
-* error amplifier's side of z and the gates of M1 and M2 as two more ports
+* error amplifier's output (zamp) and what it drives, M1, M2 and Rc-Cc (zgate), as two more ports
 .include benches/hold_loop.inc
 .param vicm=0.9
 xtail vdd 0 xt vbn vbnc zamp zgate tamsa_lvtail_open
@@ -91,11 +91,8 @@ let gain_hold_db = db(loop_mag[0])
 echo "gain_hold_db = $&gain_hold_db"
 meas ac fc_hold_hz when loop_mag=1 fall=1
 meas ac ph_hold find loop_ph at=fc_hold_hz
-* the positive loop through M2 takes over above the dc range and the phase rises from its dc
-* value, so the margin is the angle between the loop gain at crossover and the negative axis
 let ph_dc = loop_ph[0]
-let ph_turn = ph_hold - ph_dc - 360*floor((ph_hold - ph_dc + 180)/360)
-let pm_hold_deg = 180 - abs(ph_turn)
+let pm_hold_deg = 180 + ph_hold - 360*floor((ph_dc + 180)/360)
 echo "pm_hold_deg = $&pm_hold_deg"
 
 * track: reset switch on, Cs on the inputs, refresh capacitors across the sense capacitors
@@ -143,8 +140,7 @@ echo "gain_track_db = $&gain_track_db"
 meas ac fc_track_hz when loop_mag=1 fall=1
 meas ac ph_track find loop_ph at=fc_track_hz
 let ph_dc = loop_ph[0]
-let ph_turn = ph_track - ph_dc - 360*floor((ph_track - ph_dc + 180)/360)
-let pm_track_deg = 180 - abs(ph_turn)
+let pm_track_deg = 180 + ph_track - 360*floor((ph_dc + 180)/360)
 echo "pm_track_deg = $&pm_track_deg"
 let pm_deg = min(ac2.pm_hold_deg, pm_track_deg)
 let op_err_mv = max(op1.op_hold_err_mv, op2.op_track_err_mv)

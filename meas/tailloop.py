@@ -2,7 +2,8 @@
 
 The loop of the low-voltage tail source lies wholly inside tamsa_lvtail, so the injection point
 z can't be reached from a deck. The copy keeps every device of the cell's netlist (schematic or
-extracted) and moves the gates that sit on z to a new net, z_gate.
+extracted) and moves to a new net, z_gate, all that z drives: the gates of M1 and M2 and the
+Rc-Cc branch. Only the error amplifier's output drains stay on z.
 """
 
 import os
@@ -37,19 +38,27 @@ def open_cell(netlist, cell=CELL, net=NET):
     if end is None:
         raise MeasError(f".subckt {cell} has no .ends")
     header = lines[start].split()
-    body, moved = [], 0
+    body, moved, gates = [], 0, 0
     for line in lines[start + 1:end]:
         words = line.split()
         if len(words) > 5 and words[0][0] in "xXmM" and re.search(r"(?i)fet", words[5]):
             if words[2] == net:
                 words[2] = f"{net}_gate"
                 moved += 1
-            line = " ".join(words)
+                gates += 1
+        elif len(words) > 3 and words[0][0] in "xX" and re.search(r"(?i)__(res|cap)_", " ".join(words)):
+            # the compensation branch goes with the gates, so that no loop stays closed
+            model = next(i for i, word in enumerate(words) if re.search(r"(?i)__(res|cap)_", word))
+            for i in range(1, model):
+                if words[i] == net:
+                    words[i] = f"{net}_gate"
+                    moved += 1
+        line = " ".join(words)
         body.append(line)
-    if moved == 0:
+    if gates == 0:
         raise MeasError(f"no transistor gate on {net} in {cell}")
     if not any(net in line.split()[1:] for line in body):
-        raise MeasError(f"nothing but gates on {net} in {cell}; the driving side is missing")
+        raise MeasError(f"nothing drives {net} in {cell}; the driving side is missing")
     ports = " ".join(header[2:] + [net, f"{net}_gate"])
     return "\n".join([f".subckt {cell}_open {ports}", *body, ".ends"]) + "\n", moved
 

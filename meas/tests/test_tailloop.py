@@ -15,13 +15,13 @@ XRc c z vss sky130_fd_pr__res_high_po W=0.35 L=5 mult=1 m=1
 """
 
 
-def test_gates_on_z_move_and_drains_stay():
+def test_gates_and_compensation_move_and_drains_stay():
     cell, moved = open_cell(NETLIST)
-    assert moved == 2
+    assert moved == 3
     assert cell.splitlines()[0] == ".subckt tamsa_lvtail_open vdd vss x vbn vbnc z z_gate"
     assert "XM2 x z_gate vdd x" in cell and "XM1 y z_gate vdd y" in cell
-    # the amplifier's output device drains into z, and Rc ends on z: both stay
-    assert "XM5 z x s vss" in cell and "XRc c z vss" in cell
+    # the amplifier's output device still drains into z; Rc moves with the gates
+    assert "XM5 z x s vss" in cell and "XRc c z_gate vss" in cell
     assert "nf=12" in cell
 
 
