@@ -1,0 +1,79 @@
+tail source output resistance and current against its output voltage
+
+vdd vdd 0 {vdd}
+iref vdd iref dc 20u
+xbias vdd 0 iref vbp vbpc vbnc vbn vbcm tamsa_bias
+xdut vdd 0 x vbn vbnc tamsa_lvtail
+
+* x is held from the supply, so the source value is vdd - x
+vx vdd x dc 0.6 ac 1
+
+* single transistor of M2's size, its gate found at vdd - x = 0.6 V
+xsingle xs gs vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=192 nf=24
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vxs vdd xs dc 0.6 ac 1
+vgs vdd gs dc 0.4
+
+* copy of the amplifier's output device M5 at M5's terminal voltages, read for its vdsat,
+* so the headroom figures do not depend on device names inside the cell
+ez zcopy 0 xdut.z 0 1
+es scopy 0 xdut.s 0 1
+xm5copy zcopy x scopy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+set num_threads=1
+
+* reference current at vdd - x = 0.6 V
+op
+let i_ref = -i(vx)
+set i_ref_value = $&i_ref
+let v_supply = v(vdd)
+let v_end = v_supply - 0.5 + 1e-3
+set v_end_value = $&v_end
+
+* gate of the single transistor for the same current
+dc vgs 0.1 1.0 1e-3
+let i_single = -i(vxs)
+meas dc vsg_single find v-sweep when i_single=$i_ref_value
+alter vgs dc = $&vsg_single
+
+* headroom of the amplifier's output device M5
+foreach vdx 0.25 0.4
+  alter vx dc = $vdx
+  op
+  let vdsat5 = @m.xm5copy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin = v(xdut.z) - v(xdut.s) - vdsat5
+  let tag = 100*$vdx
+  echo "vz_0$&tag = $&v(xdut.z)"
+  echo "vamp_src_0$&tag = $&v(xdut.s)"
+  echo "vds_margin_0$&tag = $&margin"
+end
+
+* output resistance at 1 Hz
+echo "vdx rout_tail_ohm rout_single_ohm" > tail_rout.txt
+foreach vdx 0.25 0.3 0.4 0.5 0.6
+  alter vx dc = $vdx
+  alter vxs dc = $vdx
+  ac lin 1 1 1
+  let rout_tail = real(-1/i(vx))
+  let rout_single = real(-1/i(vxs))
+  echo "$vdx $&rout_tail $&rout_single" >> tail_rout.txt
+end
+
+* current from x = 0.5 V up to vdd - 0.25 V
+alter vx dc = 0.6
+dc vx 0.25 $v_end_value 0.01
+let x_v = v(x)
+let i_tail_a = -i(vx)
+setscale x_v
+set wr_singlescale
+set wr_vecnames
+wrdata tail_dc.txt i_tail_a
+.endc
+
+.end
