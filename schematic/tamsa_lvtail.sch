@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {low-voltage tail source (You, Embabi, Duque-Carrillo, Sanchez-Sinencio, "An Improved Tail Current Source for Low Voltage Applications", Sec. II), turned over for a PMOS pair} -400 -720 0 0 0.3 0.3 {}
-T {the amplifier holds y at x, so M1 and M2 see the same VDS and M2 copies M1's fixed 20 uA six times} -400 -680 0 0 0.25 0.25 {}
+T {the amplifier holds y at x, so M1 and M2 see the same VDS and M2 copies M1's fixed 60 uA twice} -400 -680 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -530 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=x}
@@ -28,13 +28,14 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
 T {W=8 L=0.35: matches M7} 240 -255 0 0 0.2 0.2 {}
 
 T {reference and output} 600 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.35 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.35 W=96 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=z}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=y}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vdd}
-T {W=32 L=0.35 nf=4: four fingers of the
-M2 unit, 20 uA, 1:6 to M2} 540 -255 0 0 0.2 0.2 {}
+T {W=96 L=0.35 nf=12: twelve fingers of the M2 unit,
+60 uA, 1:2 to M2. At 1:6 the path through M2 and x
+gave 26 deg in hold, where the pair's gates float} 540 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M2 L=0.35 W=192 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=z}
@@ -81,27 +82,28 @@ C {devices/lab_pin.sym} 600 -30 0 1 {name=l29 lab=z}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l30 lab=comp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=vss}
 T {W=0.35 L=5: 5.9 kohm, puts the zero of Cc
-in the left half plane} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+in the left half plane near 55 MHz} 540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l32 lab=comp}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l33 lab=y}
-T {22.4 x 22.4: 1 pF, splits the poles at y
-and z, phase margin 60 to 82 deg} 840 45 0 0 0.2 0.2 {}
+T {15.8 x 15.8: 0.5 pF, splits the poles at y and z.
+Crossover 17 to 35 MHz. A larger Cc costs charge
+that M2 dumps into x when x steps at hold start} 840 45 0 0 0.2 0.2 {}
 
-T {20 uA cascode sink on y} 600 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {60 uA cascode sink on y} 600 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M4 L=0.5 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l34 lab=y}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l35 lab=vbnc}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l36 lab=ycas}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l37 lab=vss}
-T {W=4 L=0.5: cascode per the bias contract,
+T {W=12 L=0.5 nf=3: three cascode units,
 its gm ro ro sets the tail's Rout} 540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M3 L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l38 lab=ycas}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l39 lab=vbn}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l41 lab=vss}
-T {W=4 L=1: N unit, 20 uA} 840 345 0 0 0.2 0.2 {}
+T {W=12 L=1 nf=3: three N units, 60 uA} 840 345 0 0 0.2 0.2 {}
 
 T {estimated wiring} 1200 -110 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1200 0 0 0 {name=Cw_z m=1 value=10f footprint=1206 device="ceramic capacitor"}
