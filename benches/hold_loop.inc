@@ -1,5 +1,4 @@
-* whole circuit for the loop benches: the six instances of the top cell, with the OTA outputs
-* opened for injection (xop to voutp, xon to voutn); each deck places the tail source itself
+* the OTA outputs are opened for injection (xop to voutp, xon to voutn), and each deck adds the tail
 
 vsup vdd 0 {vdd}
 iref vdd iref 20u

@@ -1,4 +1,4 @@
-TAMSA start-up after a 1 us supply ramp: a, clocks still and boost capacitors discharged until the ramp ends; b, clocks running through the ramp
+TAMSA start-up after a 1 us supply ramp, clocks still (a) and running (b) during the ramp
 .include spice/tamsa.sp
 .param vicm=0.9 tramp=1u tc=100n
 

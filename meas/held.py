@@ -1,5 +1,3 @@
-"""Figures of the whole-circuit transient benches, from held samples at hold start + 40 ns."""
-
 import argparse
 import os
 

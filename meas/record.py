@@ -1,5 +1,3 @@
-"""Waveform tables written by ngspice's wrdata, and the held-sample instants."""
-
 import math
 import os
 import sys

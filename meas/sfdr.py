@@ -1,5 +1,3 @@
-"""SFDR of coherently sampled held outputs."""
-
 import argparse
 import os
 

@@ -1,5 +1,3 @@
-"""Figures of the tail bench from the tables that benches/tail.sp writes."""
-
 import math
 import os
 import sys

@@ -1,11 +1,3 @@
-"""Tail-loop phase margin: opens z in a copy of tamsa_lvtail and runs benches/tailloop.sp.
-
-The loop of the low-voltage tail source lies wholly inside tamsa_lvtail, so the injection point
-z can't be reached from a deck. The copy keeps every device of the cell's netlist (schematic or
-extracted) and moves to a new net, z_gate, all that z drives: the gates of M1 and M2 and the
-Rc-Cc branch. Only the error amplifier's output drains stay on z.
-"""
-
 import os
 import re
 import subprocess
@@ -13,6 +5,8 @@ import sys
 
 from record import MeasError, main, run_folder
 
+# the tail loop lies wholly inside tamsa_lvtail, so a copy of the cell moves all that z drives
+# (the gates of M1 and M2 and the Rc-Cc branch) onto z_gate, and the deck injects between the two
 CELL = "tamsa_lvtail"
 NET = "z"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")

@@ -30,30 +30,30 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=tail}
 T {same as Min_p, well on tail} 340 50 0 0 0.2 0.2 {}
 T {folding sinks} -40 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Msink_p L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Msink_p L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l9 lab=fold_p}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
-T {three N units: 60 of the 120 uA sink} -60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=Msink_n L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=18.5 L=2: 60 of the 120 uA fold current from the L=1 vbn unit (the ratio holds within 1 % over the corners); L=2 for 37 um2 against offset} -60 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=Msink_n L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l13 lab=fold_n}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l16 lab=vss}
-T {three N units} 340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=Mcm_p L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {same as Msink_p} 340 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=Mcm_p L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l17 lab=fold_p}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l18 lab=cmfb}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l20 lab=vss}
-T {three N units on cmfb: 60 uA at vbcm, a large share for a small common-mode offset} 740 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mcm_n L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=18.5 L=2 on cmfb: 60 uA at vbcm, a large share for a small common-mode offset; as Msink_p} 740 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mcm_n L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l21 lab=fold_n}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l22 lab=cmfb}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l24 lab=vss}
-T {three N units on cmfb} 1140 300 0 0 0.2 0.2 {}
+T {same as Mcm_p} 1140 300 0 0 0.2 0.2 {}
 T {nmos cascodes} -40 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mcasn_p L=1 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=outp}

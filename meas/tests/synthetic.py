@@ -1,5 +1,3 @@
-"""Clocked records with known held values, written as ngspice's wrdata would."""
-
 import numpy as np
 
 PERIOD = 100e-9

@@ -26,3 +26,46 @@ Each bench-only path now comes from a source that keeps the node's charge as the
 it (top plates follow their outputs by the feedback factor, cmfb follows the output common mode),
 so .op closes the loops as the capacitors do. The operating points now agree with the transient
 within 1 mV.
+
+## Low-voltage tail source and bias
+
+**Tail latched off.** With x and y low the error amplifier's pair is off, nothing pulls z down, and
+z floats to vdd with M1 and M2 off: a second stable state with no tail current, met in a
+transient at ss_cold. A long, narrow nfet (M10, W = 0.42 um, L = 8 um, about 0.2 uA) now pulls z
+down, so that state no longer exists.
+
+**Bias generator at zero current.** The cascoded bias branches have a state with every branch
+off. A start-up device on the iref pin (W = 0.42 um, L = 1 um) charges vbnc while vbnc is low and
+is off in operation (VGS -0.24 V or lower).
+
+**iref pin and vbn line on one net.** With the diode of the N unit on the iref pin, the bench's
+current source and every vbn gate shared one node, so the start-up device's charge and the
+switching kick of the OTA's sinks reached the reference directly. An 11 kohm res_high_po between
+them keeps the two apart and filters the vbn line.
+
+**Tail loop underdamped in hold.** With a 20 uA reference copied six times, the loop through z, M2
+and x has a gain of six times that through M1 and y. In hold the pair's gates float on the top
+plates, so x moves with the sources of the pair and the path through M2 has no load to damp it:
+the tail loop opened at z gave 26 deg of phase margin in hold at VICM 0.75 V, and the transient
+rang on x for about 40 ns after hold start. The reference now carries 60 uA, copied twice, with
+Cc cut from 1 pF to 0.5 pF so that M2 throws less charge into x when x steps at hold start. The
+same run now gives 85 deg in hold and 95 deg in track; power rose by 0.07 mW.
+
+## Benches, tail loop
+
+**Tail loop broken at the amplifier's inputs.** The first tail-loop bench broke the loop at the
+error amplifier's inputs and loaded the break with a stand-in of the OTA. It gave 60 to 82 deg
+but never saw the path from z through M2, x and the OTA's pair, which is the weaker one in hold.
+The bench now breaks the loop at z, where every loop through the tail passes: the gates of M1
+and M2 and the compensation's terminal on z move to a new node (z_gate) in a copy of the cell
+that the bench writes, and the injection sits between z and z_gate.
+
+## OTA
+
+**Offset from the folding sinks.** With the four folding sinks (two on vbn, two on cmfb) at
+W = 12 um, L = 1 um, the held offset sigma was 2.43 mV over 40 samples at tt, against 2.5 mV. Each
+sink of 12 um2 adds about 0.9 mV at the input, as much as the pair. The sinks now have L = 2 um
+and about three times the area. The first try, W = 24 um at L = 2 um, carried 30 % more current
+than its L = 1 um reference at the same gate voltage, and because the switched-capacitor CMFB
+sets the output common mode to vocm plus the difference between cmfb and vbcm, the output common
+mode fell by 60 mV. W = 18.5 um at L = 2 um matches the reference within 1 % at every corner.
