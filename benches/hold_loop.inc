@@ -15,8 +15,10 @@ rphi1 phi1_s phi1 200
 rphi1e phi1e_s phi1e 200
 rphi2 phi2_s phi2 200
 
-* a first guess that keeps .op off the state with the folding nodes up at the tail
-.nodeset v(x)={0.8 + 0.83*(0.85 - vicm)} v(voutp)=0.85 v(voutn)=0.85
+* first guesses for .op, which each deck moves to the transient's values of the phase
+.param x_guess={0.8 + 0.83*(0.85 - vicm)} out_guess=0.85 top_guess=0.3 cmfb_guess=0.8
+.nodeset v(x)={x_guess} v(voutp)={out_guess} v(voutn)={out_guess}
++ v(topp)={top_guess} v(topn)={top_guess} v(cmfb)={cmfb_guess}
 
 vinp sinp 0 {vicm}
 vinn sinn 0 {vicm}
@@ -39,11 +41,13 @@ vinjn voutn xon dc 0 ac 0
 iinjp 0 voutp dc 0 ac 0
 iinjn 0 voutn dc 0 ac 0
 
-* bench-only 1 Gohm paths to the charge-held nodes. Each source keeps the node's charge as the
-* transient left it: top plates follow their outputs by the feedback factor, cmfb follows the
-* output common mode across the sense capacitors, boost nodes follow their switch's source.
-* .op then closes both hold loops at dc as the capacitors do. The r* sources are set from the
-* transient before .op.
+* bench-only paths to the charge-held nodes. Each source keeps the node's charge as the transient
+* left it: top plates follow their outputs by the feedback factor, cmfb follows the output common
+* mode across the sense capacitors, boost nodes follow their switch's source. .op then closes both
+* hold loops at dc as the capacitors do. The r* sources are set from the transient before .op.
+* 10 Mohm, not 1 Gohm: ngspice's junction gmin leaks about 10 pA from cmfb, and through 1 Gohm that
+* moved the output common mode by 12 mV. The corners stay below 100 kHz, far under any crossover,
+* and noisy=0 keeps them out of the noise bench.
 vrtp rtp 0 dc 0
 vrtn rtn 0 dc 0
 vrop rop 0 dc 0
@@ -62,10 +66,10 @@ bhfp hfp 0 v = v(rfp) + v(voutp) - v(rop)
 bhfn hfn 0 v = v(rfn) + v(voutn) - v(ron)
 bhip hip 0 v = v(rip) + v(vinp) - v(rvp)
 bhin hin 0 v = v(rin) + v(vinn) - v(rvn)
-rhtp htp topp 1g
-rhtn htn topn 1g
-rhcm hcm cmfb 1g
-rhfp hfp xsp.flip_high 1g
-rhfn hfn xsn.flip_high 1g
-rhip hip xsp.in_high 1g
-rhin hin xsn.in_high 1g
+rhtp htp topp 10meg noisy=0
+rhtn htn topn 10meg noisy=0
+rhcm hcm cmfb 10meg noisy=0
+rhfp hfp xsp.flip_high 10meg noisy=0
+rhfn hfn xsn.flip_high 10meg noisy=0
+rhip hip xsp.in_high 10meg noisy=0
+rhin hin xsn.in_high 10meg noisy=0

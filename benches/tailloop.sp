@@ -15,6 +15,8 @@ save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
 tran 0.1n 1590n 0 0.5n
 let vsupdc = @vsup[dc]
 set vddv = $&vsupdc
+* where .op needs the transient fallback, it must run long enough to settle the 10 Mohm paths
+optran 1 1 1 1u 1m 0
 
 * node voltages 40 ns into the sixteenth hold and track, once the common-mode refresh has converged
 meas tran htp find v(topp) at=1588n > /dev/null
@@ -43,6 +45,14 @@ meas tran tvn find v(vinn) at=1540n > /dev/null
 meas tran tx find v(x) at=1540n > /dev/null
 
 * hold
+* start .op from the transient, so that it converges without ngspice's transient fallback
+let out_mid = (tran1.hop + tran1.hon)/2
+let top_mid = (tran1.htp + tran1.htn)/2
+alterparam x_guess = $&tran1.hx
+alterparam out_guess = $&out_mid
+alterparam top_guess = $&top_mid
+alterparam cmfb_guess = $&tran1.hcm
+reset
 alter vrtp dc = $&tran1.htp
 alter vrtn dc = $&tran1.htn
 alter vrop dc = $&tran1.hop
@@ -57,6 +67,10 @@ alter vrvn dc = $&tran1.hvn
 alter vphi1 dc = 0
 alter vphi1e dc = 0
 alter vphi2 dc = $vddv
+* the pulses too, which a transient fallback would follow
+alter @vphi1[pulse] = [ 0 0 0 0.3n 0.3n 45.7n 100n ]
+alter @vphi1e[pulse] = [ 0 0 0 0.3n 0.3n 44.7n 100n ]
+alter @vphi2[pulse] = [ $vddv $vddv 48n 0.3n 0.3n 49.7n 100n ]
 op
 let op_x = v(x)
 let op_ocm = (v(voutp) + v(voutn))/2
@@ -96,6 +110,14 @@ let pm_hold_deg = 180 + ph_hold - 360*floor((ph_dc + 180)/360)
 echo "pm_hold_deg = $&pm_hold_deg"
 
 * track: reset switch on, Cs on the inputs, refresh capacitors across the sense capacitors
+* start .op from the transient, so that it converges without ngspice's transient fallback
+let out_mid = (tran1.top + tran1.ton)/2
+let top_mid = (tran1.ttp + tran1.ttn)/2
+alterparam x_guess = $&tran1.tx
+alterparam out_guess = $&out_mid
+alterparam top_guess = $&top_mid
+alterparam cmfb_guess = $&tran1.tcm
+reset
 alter vrtp dc = $&tran1.ttp
 alter vrtn dc = $&tran1.ttn
 alter vrop dc = $&tran1.top
@@ -110,6 +132,9 @@ alter vrvn dc = $&tran1.tvn
 alter vphi2 dc = 0
 alter vphi1 dc = $vddv
 alter vphi1e dc = $vddv
+alter @vphi1[pulse] = [ $vddv $vddv 0 0.3n 0.3n 45.7n 100n ]
+alter @vphi1e[pulse] = [ $vddv $vddv 0 0.3n 0.3n 44.7n 100n ]
+alter @vphi2[pulse] = [ 0 0 48n 0.3n 0.3n 49.7n 100n ]
 op
 let op_x = v(x)
 let op_ocm = (v(voutp) + v(voutn))/2

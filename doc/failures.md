@@ -24,8 +24,21 @@ cmfb at fixed voltages through 1 Gohm. That opens both hold loops at dc, because
 capacitive, and the operating point put the output common mode 455 mV away from the transient.
 Each bench-only path now comes from a source that keeps the node's charge as the transient left
 it (top plates follow their outputs by the feedback factor, cmfb follows the output common mode),
-so .op closes the loops as the capacitors do. The operating points now agree with the transient
-within 1 mV.
+so .op closes the loops as the capacitors do.
+
+**Track operating point in the wrong phase.** At ss_cold the track .op of the loop benches did not
+converge by Newton iteration and fell back to ngspice's transient operating point. That fallback
+follows the clock pulses from t = 0 rather than their dc values, so it solved the circuit with
+every phase low, and the output common mode came out 423 mV above the transient's. Each .op now
+gets the phase in the pulses as well as in the dc values, and starts from the transient's values
+of x, the outputs, the top plates and cmfb (.nodeset through parameters and `reset`).
+
+**Keeper paths against gmin.** With the phases right, the transient fallback still left the
+output common mode 12 mV above the transient, whatever its length. ngspice's junction gmin draws
+about 10 pA from cmfb, which through a 1 Gohm keeper is a 12 mV error at the output, because the
+open common-mode path has a gain of about 5,000 from cmfb. The keepers are now 10 Mohm (noisy=0),
+with corners below 100 kHz, and the fallback runs for 1 ms. Every loop bench now agrees with the
+transient within 0.8 mV at every corner and both ends of the common-mode span.
 
 ## Low-voltage tail source and bias
 
