@@ -49,7 +49,7 @@ and common-mode shift are over 40 fixed-seed mismatch samples. No figure is from
 | SFDR, 31/64 fs full scale | at least 64 dB | 97.5 dB | 88.4 dB, ss_hot | schematic |
 | power at 10 MS/s | at most 2 mW | 0.768 mW | tt only | schematic |
 | model against transistors | at most 1 mV | not built | | model |
-| noise, stretch | at most 150 uVrms | 194.5 uVrms | 207.8 uVrms, ss_hot | schematic, missed |
+| noise, stretch | at most 150 uVrms | 194.5 uVrms | 207.3 uVrms, ss_hot | schematic, missed |
 | offset sigma, stretch | at most 1.5 mV | 1.89 mV | tt only | schematic, missed |
 
 The project's own rows guard the design choices of the first cut.
