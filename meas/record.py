@@ -11,8 +11,11 @@ class MeasError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Read a wrdata table (one scale column, header of vector names) into named arrays."""
+def read_table(path, columns, rising=True):
+    """Read a wrdata table (one scale column, header of vector names) into named arrays.
+
+    With rising, the first of the columns is a scale and must not fall.
+    """
     if not os.path.isfile(path):
         raise MeasError(f"{path}: no such file")
     with open(path) as handle:
@@ -40,7 +43,7 @@ def read_table(path, columns):
         if name not in header:
             raise MeasError(f"{path}: no column {name} (has {' '.join(header)})")
         table[name] = data[:, header.index(name)]
-    if np.any(np.diff(table[columns[0]]) < 0):
+    if rising and np.any(np.diff(table[columns[0]]) < 0):
         raise MeasError(f"{path}: scale column {columns[0]} is not sorted")
     return table
 

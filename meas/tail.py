@@ -1,6 +1,7 @@
-import math
 import os
 import sys
+
+from record import MeasError, read_table, run_folder
 
 ROUT_FILE = "tail_rout.txt"
 DC_FILE = "tail_dc.txt"
@@ -12,50 +13,20 @@ LOWEST_X = 0.5
 TOLERANCE = 4e-3
 
 
-class TableError(Exception):
-    pass
-
-
-def read_table(path, columns):
-    if not os.path.isfile(path):
-        raise TableError(f"{path}: file missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise TableError(f"{path}: empty")
-    header = lines[0]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise TableError(f"{path}: column {', '.join(missing)} missing")
-    index = [header.index(name) for name in columns]
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise TableError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        row = []
-        for i in index:
-            try:
-                value = float(fields[i])
-            except ValueError:
-                raise TableError(f"{path}:{number}: '{fields[i]}' is not a number") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{number}: '{fields[i]}' is not finite")
-            row.append(value)
-        rows.append(tuple(row))
-    if not rows:
-        raise TableError(f"{path}: no data rows")
-    return rows
+def read_rows(path, columns):
+    table = read_table(path, columns, rising=False)
+    return list(zip(*(table[name].tolist() for name in columns)))
 
 
 def rout_figures(rows):
     """Smallest |rout_tail| / |rout_single| over the five points, and the tail's sign there."""
     for point in ROUT_POINTS:
         if not any(abs(vdx - point) < TOLERANCE for vdx, _, _ in rows):
-            raise TableError(f"{ROUT_FILE}: no row at vdd - x = {point} V")
+            raise MeasError(f"{ROUT_FILE}: no row at vdd - x = {point} V")
     worst = None
     for vdx, tail, single in rows:
         if single == 0.0:
-            raise TableError(f"{ROUT_FILE}: single transistor has zero resistance at {vdx} V")
+            raise MeasError(f"{ROUT_FILE}: single transistor has zero resistance at {vdx} V")
         ratio = abs(tail) / abs(single)
         if worst is None or ratio < worst[0]:
             worst = (ratio, tail)
@@ -67,13 +38,13 @@ def current_deviation(rows, vdd):
     """Largest deviation from the current at vdd - x = 0.6 V, in %, near the rail and over the file."""
     reference = [current for x, current in rows if abs(vdd - x - REFERENCE_VDX) < TOLERANCE]
     if not reference:
-        raise TableError(f"{DC_FILE}: no row at vdd - x = {REFERENCE_VDX} V")
+        raise MeasError(f"{DC_FILE}: no row at vdd - x = {REFERENCE_VDX} V")
     if reference[0] == 0.0:
-        raise TableError(f"{DC_FILE}: zero current at the reference point")
+        raise MeasError(f"{DC_FILE}: zero current at the reference point")
     if min(vdd - x for x, _ in rows) > LOWEST_VDX + TOLERANCE:
-        raise TableError(f"{DC_FILE}: sweep stops short of vdd - x = {LOWEST_VDX} V")
+        raise MeasError(f"{DC_FILE}: sweep stops short of vdd - x = {LOWEST_VDX} V")
     if min(x for x, _ in rows) > LOWEST_X + TOLERANCE:
-        raise TableError(f"{DC_FILE}: sweep stops short of x = {LOWEST_X} V")
+        raise MeasError(f"{DC_FILE}: sweep stops short of x = {LOWEST_X} V")
 
     def deviation(current):
         return 100.0 * abs(current - reference[0]) / abs(reference[0])
@@ -85,21 +56,20 @@ def current_deviation(rows, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        folder = run_folder()
         vdd_text = os.environ.get("SIGNOFF_VDD")
         if vdd_text is None:
-            raise TableError("SIGNOFF_VDD is not set")
+            raise MeasError("SIGNOFF_VDD is not set")
         try:
             vdd = float(vdd_text)
         except ValueError:
-            raise TableError(f"SIGNOFF_VDD '{vdd_text}' is not a number") from None
-        rout_rows = read_table(os.path.join(folder, ROUT_FILE),
-                               ("vdx", "rout_tail_ohm", "rout_single_ohm"))
-        dc_rows = read_table(os.path.join(folder, DC_FILE), ("x_v", "i_tail_a"))
+            raise MeasError(f"SIGNOFF_VDD '{vdd_text}' is not a number") from None
+        rout_rows = read_rows(os.path.join(folder, ROUT_FILE), ("vdx", "rout_tail_ohm", "rout_single_ohm"))
+        dc_rows = read_rows(os.path.join(folder, DC_FILE), ("x_v", "i_tail_a"))
         ratio, sign = rout_figures(rout_rows)
         idev, idev_range = current_deviation(dc_rows, vdd)
-    except TableError as error:
+    except MeasError as error:
         print(f"tail.py: {error}", file=sys.stderr)
         return 1
     print(f"rout_ratio = {ratio:.4g}")
