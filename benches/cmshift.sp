@@ -1,4 +1,5 @@
 TAMSA held output against a +-150 mV input common-mode shift
+.include benches/levels.inc
 .include spice/tamsa.sp
 
 * supply and references
@@ -6,7 +7,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
-vcmi vcmi_s 0 0.30
+vcmi vcmi_s 0 {vcmi_level}
 rcmi vcmi_s vcmi 100
 
 * clocks, 0.3 ns edges through 200 ohm

@@ -1,4 +1,5 @@
 TAMSA held sample error, eight levels over +-0.45 V differential at VICM 0.9 V
+.include benches/levels.inc
 .include spice/tamsa.sp
 
 .param vicm=0.9 tc=100n
@@ -8,7 +9,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
-vcmi vcmi_s 0 0.30
+vcmi vcmi_s 0 {vcmi_level}
 rcmi vcmi_s vcmi 100
 
 * clocks, 0.3 ns edges through 200 ohm

@@ -1,10 +1,11 @@
 * the OTA outputs are opened for injection (xop to voutp, xon to voutn), and each deck adds the tail
+.include benches/levels.inc
 
 vsup vdd 0 {vdd}
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
-vcmi vcmi_s 0 0.30
+vcmi vcmi_s 0 {vcmi_level}
 rcmi vcmi_s vcmi 100
 
 * the pulses find the charge on the held nodes in a transient; .op then holds one phase by the dc values

@@ -1,4 +1,5 @@
 TAMSA supply power at 10 MS/s with a full-scale tone, bench clocks excluded
+.include benches/levels.inc
 .include spice/tamsa.sp
 .param vicm=0.9
 
@@ -7,7 +8,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
-vcmi vcmi_s 0 0.30
+vcmi vcmi_s 0 {vcmi_level}
 rcmi vcmi_s vcmi 100
 
 * clocks from their own sources, 0.3 ns edges through 200 ohm

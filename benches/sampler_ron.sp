@@ -1,5 +1,6 @@
 * tamsa_sampler switch on-resistance
 .include build/netlist/tamsa_sampler.spice
+.include benches/levels.inc
 
 * run selection, level and test currents, set by the control loop
 .param level=0.9 on_in=1 on_flip=0
@@ -18,7 +19,7 @@ Rp2 p2s phi2 200
 
 Vin in 0 {on_in*level + on_flip*0.9}
 Vout out 0 {on_flip*level + on_in*0.85}
-Vcm vcmi 0 0.3
+Vcm vcmi 0 {vcmi_level}
 
 * +i then -i, so the chord is centred on the level. Ibot drives the bottom plate
 * inside the cell, because neither switch has another terminal free.

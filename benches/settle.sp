@@ -1,4 +1,5 @@
 TAMSA settling of a 1 Vpp differential step into 1 pF per side
+.include benches/levels.inc
 .include spice/tamsa.sp
 .param vicm=0.9
 
@@ -7,7 +8,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
-vcmi vcmi_s 0 0.30
+vcmi vcmi_s 0 {vcmi_level}
 rcmi vcmi_s vcmi 100
 
 * clocks: six 100 ns cycles, then two with a 400 ns hold, 0.3 ns edges through 200 ohm

@@ -1,4 +1,5 @@
 TAMSA start-up after a 1 us supply ramp, clocks still (a) and running (b) during the ramp
+.include benches/levels.inc
 .include spice/tamsa.sp
 .param vicm=0.9 tramp=1u tc=100n
 
@@ -9,7 +10,7 @@ vramp ramp 0 pwl(0 0 {tramp} 1)
 irefa vdda irefa pwl(0 0 {tramp} 20u)
 irefb vddb irefb pwl(0 0 {tramp} 20u)
 bocm vocm_s 0 v = 0.85*v(ramp)
-bcmi vcmi_s 0 v = 0.30*v(ramp)
+bcmi vcmi_s 0 v = {vcmi_level}*v(ramp)
 rocma vocm_s vocma 100
 rcmia vcmi_s vcmia 100
 rocmb vocm_s vocmb 100

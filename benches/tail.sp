@@ -1,4 +1,5 @@
 tail source output resistance and current against its output voltage
+.include build/netlist/tamsa_bias.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u
