@@ -5,8 +5,9 @@ CELLS := tamsa_sampler tamsa_ota tamsa_lvtail tamsa_cmfb tamsa_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/tamsa.toml
 PYTHON ?= python3
+VENV := build/venv
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist sim test crossings signoff clean
 
 all: netlist
 
@@ -23,8 +24,19 @@ build/netlist/%.spice: schematic/%.sch
 sim: netlist
 	signoff sim $(CONFIG) function --corner tt --samples 0
 
-test:
-	$(PYTHON) -m pytest -q meas/tests
+# numpy and pytest from PyPI, so that a fresh clone tests itself
+$(VENV)/ready:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
+
+test: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q meas/tests
+
+# each block's shortest bench at the crossings that no CI corner covers, into doc/crossings.md
+crossings: netlist $(VENV)/ready
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" tclsh crossings/crossings.tcl
 
 signoff: netlist
 	signoff run $(CONFIG)

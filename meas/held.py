@@ -9,6 +9,8 @@ COLUMNS = ["time", "phi2", "phi1e", "vid", "vod"]
 BOOT_TOLERANCE = 0.01
 HELD_TOLERANCE = 1e-3
 LONG_HOLD = 300e-9
+FINAL_TOLERANCE = 5e-3
+MIN_STEP = 0.1
 
 
 def function(table, vdd, args):
@@ -22,22 +24,36 @@ def function(table, vdd, args):
 
 
 def settle(table, vdd, args):
+    samples = held(table, vdd, args.after)
     time = table["time"]
-    starts = crossings(time, table["phi2"], vdd / 2, rising=True)
     ends = crossings(time, table["phi2"], vdd / 2, rising=False)
-    errors = []
-    for start in starts[starts >= args.after]:
+    errors, finals, steps = [], [], []
+    for index, start in enumerate(samples["start"]):
         later = ends[ends > start]
-        if len(later) == 0:
+        if len(later) == 0 or later[0] - 1e-9 - start < LONG_HOLD:
             continue
-        end = later[0] - 1e-9
-        if end - start < LONG_HOLD:
-            continue
-        early, final = at(time, table["vod"], [start + 40e-9, end])
-        errors.append(abs(early - final))
+        if index == 0:
+            raise MeasError(f"the long hold at {start:.4g} s has no hold before it")
+        final = at(time, table["vod"], later[0] - 1e-9)[0]
+        sampled = samples["vid"][index]
+        if abs(final - sampled) > FINAL_TOLERANCE:
+            raise MeasError(f"the hold at {start:.4g} s ends at {final:.4f} V, "
+                            f"not within 5 mV of the sampled {sampled:.4f} V")
+        step = final - samples["vod"][index - 1]
+        input_step = sampled - samples["vid"][index - 1]
+        if abs(input_step) < MIN_STEP:
+            raise MeasError(f"the input does not step into the hold at {start:.4g} s")
+        if abs(step - input_step) > 0.5 * abs(input_step):
+            raise MeasError(f"the output moves by {step:.4f} V into the hold at {start:.4g} s, "
+                            f"the input by {input_step:.4f} V")
+        errors.append(abs(samples["vod"][index] - final) / abs(step))
+        finals.append(abs(final - sampled))
+        steps.append(abs(step))
     if len(errors) != args.count:
         raise MeasError(f"{len(errors)} long holds, expected {args.count}")
-    emit("err_pct", 100 * max(errors) / 1.0)
+    emit("err_pct", 100 * max(errors))
+    emit("final_err_mv", 1e3 * max(finals))
+    emit("step_v", min(steps))
 
 
 def offset(table, vdd, args):

@@ -30,3 +30,24 @@ def staircase(time, length, levels):
     """A level per cycle, changing at the start of each cycle."""
     index = np.minimum((time // length).astype(int), len(levels) - 1)
     return np.asarray(levels, dtype=float)[index]
+
+
+def cycles(holds_ns):
+    """Clocks of cycles with their own hold lengths: phi1e high 0..45 ns, phi2 from 48 ns."""
+    holds = np.asarray(holds_ns, dtype=float) * 1e-9
+    starts = np.concatenate([[0.0], np.cumsum(holds + 50e-9)])
+    time = np.arange(0, starts[-1] + STEP / 2, STEP)
+    cycle = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, len(holds) - 1)
+    phase = time - starts[cycle]
+    phi1e = np.clip(np.minimum(phase / 0.3e-9, (45e-9 - phase) / 0.3e-9 + 1), 0, 1) * VDD
+    rise = (phase - 48e-9) / 0.3e-9
+    fall = (48e-9 + holds[cycle] - phase) / 0.3e-9
+    phi2 = np.clip(np.minimum(rise, fall), 0, 1) * VDD
+    return time, phi1e, phi2, cycle, phase
+
+
+def cubic(values, amplitude, hd3_dbc):
+    """values + c values**3, with c set so that a sine of this amplitude gets HD3 at hd3_dbc."""
+    ratio = 10 ** (hd3_dbc / 20)
+    share = ratio / (1 - 3 * ratio)
+    return values + 4 * share / amplitude**2 * values**3

@@ -112,15 +112,63 @@ def test_cmshift_needs_all_modes(tmp_path):
     assert run(tmp_path, "cmshift").returncode != 0
 
 
-def test_settle_against_end_of_long_hold(tmp_path):
-    time, phi1e, phi2, length = synthetic.clocks(2, hold_ns=400.0)
-    phase = np.mod(time, length)
-    # first-order settling with 5 ns: at 40 ns the error is exp(-8) of the 1 V step
-    vod = np.where(phase > 48.15e-9, 0.5 - np.exp(-(phase - 48.15e-9) / 5e-9), -0.5)
+def settle_record(tmp_path, taus_ns, levels=(-0.5, 0.5, -0.5), holds_ns=(50, 400, 400),
+                  final_offset=0.0, outputs=None):
+    """Outputs reset to zero in track and settle to each cycle's output level with its own tau."""
+    time, phi1e, phi2, cycle, phase = synthetic.cycles(holds_ns)
+    vid = np.asarray(levels, dtype=float)[cycle]
+    target = np.asarray(levels if outputs is None else outputs, dtype=float)[cycle]
+    target = target + np.where(np.asarray(holds_ns)[cycle] > 300, final_offset, 0.0)
+    since = np.maximum(phase - 48.15e-9, 0.0)
+    vod = target * (1 - np.exp(-since / (np.asarray(taus_ns)[cycle] * 1e-9)))
     synthetic.write(tmp_path / "held.txt", {
-        "time": time, "phi2": phi2, "phi1e": phi1e, "vid": vod, "vod": vod})
+        "time": time, "phi2": phi2, "phi1e": phi1e, "vid": vid, "vod": vod})
+
+
+def test_settle_against_the_output_step(tmp_path):
+    # 5 ns from zero to +0.5 V: 0.5 exp(-8) V left at 40 ns, over a 1 V step from -0.5 V
+    settle_record(tmp_path, (2, 5, 2))
     found = figures(run(tmp_path, "settle", "--count", "2"))
-    assert found["err_pct"] == pytest.approx(100 * np.exp(-8), rel=0.02)
+    assert found["err_pct"] == pytest.approx(50 * np.exp(-8), rel=0.02)
+    assert found["step_v"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("taus", [(2, 5, 4), (2, 4, 5)])
+def test_settle_takes_worst_hold_in_both_orders(tmp_path, taus):
+    settle_record(tmp_path, taus)
+    found = figures(run(tmp_path, "settle", "--count", "2"))
+    assert found["err_pct"] == pytest.approx(50 * np.exp(-8), rel=0.02)
+
+
+@pytest.mark.parametrize("offset, passes", [(4e-3, True), (-4e-3, True), (6e-3, False), (-6e-3, False)])
+def test_settle_final_value_within_5mv_of_input(tmp_path, offset, passes):
+    settle_record(tmp_path, (2, 5, 4), final_offset=offset)
+    result = run(tmp_path, "settle", "--count", "2")
+    if passes:
+        assert figures(result)["final_err_mv"] == pytest.approx(4.0, rel=1e-2)
+    else:
+        assert result.returncode != 0 and "=" not in result.stdout
+
+
+@pytest.mark.parametrize("levels, outputs", [
+    ((0.5, 0.5, 0.5), None),
+    ((-0.5, 0.5, -0.5), (0.5, 0.5, -0.5)),
+])
+def test_settle_fails_without_output_step(tmp_path, levels, outputs):
+    settle_record(tmp_path, (2, 5, 4), levels=levels, outputs=outputs)
+    result = run(tmp_path, "settle", "--count", "2")
+    assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_settle_needs_a_hold_before(tmp_path):
+    settle_record(tmp_path, (5, 4), levels=(0.5, -0.5), holds_ns=(400, 400))
+    result = run(tmp_path, "settle", "--count", "2")
+    assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_settle_counts_long_holds(tmp_path):
+    settle_record(tmp_path, (2, 5, 4))
+    assert run(tmp_path, "settle", "--count", "3").returncode != 0
 
 
 def test_settled_from_counts_from_one():
@@ -147,3 +195,57 @@ def test_missing_column_fails(tmp_path):
     path = record(tmp_path, LEVELS)
     with pytest.raises(MeasError):
         read_table(path, held.COLUMNS + ["vic"])
+
+
+def startup_record(path, boot, cycles, count=30):
+    """Boost drives low before cycle boot, held outputs 20 mV off before cycle cycles."""
+    time, phi1e, phi2, length = synthetic.clocks(count)
+    index = np.arange(count) + 1
+    drive = synthetic.staircase(time, length, np.where(index < boot, 0.3, 1.75))
+    vod = synthetic.staircase(time, length, np.where(index < cycles, 0.38, 0.40))
+    synthetic.write(path, {
+        "time": time, "phi2": phi2, "phi1e": phi1e, "vid": np.full_like(time, 0.4), "vod": vod,
+        "boot_in_p": drive, "boot_flip_p": np.full_like(time, 1.75)})
+
+
+def startup_run(tmp_path):
+    return run(tmp_path, "startup", "--ramp-end", "0", "--count", "29")
+
+
+@pytest.mark.parametrize("case_a, case_b", [
+    ((2, 3), (4, 6)),
+    ((4, 6), (2, 3)),
+    ((4, 3), (2, 6)),
+    ((2, 6), (4, 3)),
+])
+def test_startup_reports_worse_case(tmp_path, case_a, case_b):
+    startup_record(tmp_path / "startup_a.txt", *case_a)
+    startup_record(tmp_path / "startup_b.txt", *case_b)
+    found = figures(startup_run(tmp_path))
+    assert found["boot_cycles"] == 4 and found["cycles"] == 6
+    assert (found["boot_cycles_a"], found["cycles_a"]) == case_a
+    assert (found["boot_cycles_b"], found["cycles_b"]) == case_b
+
+
+def test_startup_judges_flip_drive_at_held_instant(tmp_path):
+    # a flip drive that settles only in cycle 5 counts, although the input drive is settled
+    for case in "ab":
+        startup_record(tmp_path / f"startup_{case}.txt", 2, 3)
+    path = tmp_path / "startup_b.txt"
+    table = read_table(path, held.COLUMNS + ["boot_in_p", "boot_flip_p"])
+    table["boot_flip_p"] = np.where(table["time"] < 400e-9, 0.3, 1.75)
+    synthetic.write(path, table)
+    assert figures(startup_run(tmp_path))["boot_cycles"] == 5
+
+
+def test_startup_needs_both_cases(tmp_path):
+    startup_record(tmp_path / "startup_a.txt", 2, 3)
+    result = startup_run(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_startup_fails_on_a_dead_bootstrap(tmp_path):
+    startup_record(tmp_path / "startup_a.txt", 2, 3)
+    startup_record(tmp_path / "startup_b.txt", 40, 3)
+    result = startup_run(tmp_path)
+    assert result.returncode != 0 and "=" not in result.stdout

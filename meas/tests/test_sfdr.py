@@ -1,8 +1,15 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
+import synthetic
 from record import MeasError
 from sfdr import sfdr_db
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "sfdr.py")
 
 COUNT = 64
 BIN = 31
@@ -42,3 +49,48 @@ def test_wrong_bin_fails():
 def test_short_record_fails():
     with pytest.raises(MeasError):
         sfdr_db(tone({})[:7], 3)
+
+
+def held_tone(folder, hd3_dbc, cycles=84, discarded=20):
+    """Clean 0.5 V input at 31/64 fs, held outputs at zero, then with a known HD3."""
+    time, phi1e, phi2, length = synthetic.clocks(cycles)
+    frequency = BIN / COUNT / length
+    vid = 0.5 * np.sin(2 * np.pi * frequency * time + 0.3)
+    # each held level is the input at phi1e's fall (45.15 ns into the cycle)
+    sampled = 0.5 * np.sin(2 * np.pi * frequency * (np.arange(cycles) * length + 45.15e-9) + 0.3)
+    levels = synthetic.cubic(sampled, 0.5, hd3_dbc)
+    levels[:discarded] = 0.0
+    vod = synthetic.staircase(time, length, levels)
+    synthetic.write(folder / "held.txt", {
+        "time": time, "phi2": phi2, "phi1e": phi1e, "vid": vid, "vod": vod})
+
+
+def run(folder, *args):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, SCRIPT, "--after", "2000e-9", *args],
+                            env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+@pytest.mark.parametrize("hd3", [-70.0, -64.0])
+def test_run_reads_held_output(tmp_path, hd3):
+    held_tone(tmp_path, hd3)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["sfdr_db"] == pytest.approx(-hd3, abs=0.1)
+    assert figures["amplitude_v"] == pytest.approx(0.5, rel=2e-3)
+
+
+def test_run_needs_64_samples(tmp_path):
+    held_tone(tmp_path, -70.0, cycles=83)
+    code, figures = run(tmp_path)
+    assert code != 0 and figures == {}
+
+
+def test_run_missing_record_fails(tmp_path):
+    code, figures = run(tmp_path)
+    assert code != 0 and figures == {}
