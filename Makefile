@@ -43,3 +43,34 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# drawn OTA from its Magic script; magic exits 0 on a script error, so the GDS must appear
+.PHONY: layout layout-png
+layout: build/layout/tamsa_ota.gds
+
+build/layout/tamsa_ota.gds: layout/tamsa_ota.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  layout/tamsa_ota.tcl < /dev/null > build/layout/tamsa_ota.log 2>&1
+	@test -s $@ || { cat build/layout/tamsa_ota.log; exit 1; }
+
+layout-png: doc/tamsa_ota_layout.png
+
+doc/tamsa_ota_layout.png: build/layout/tamsa_ota.gds layout/png.py
+	$$PYTHON_EXE layout/png.py $< $@ 500
+
+# drawn tail source from its Magic script
+layout: build/layout/tamsa_lvtail.gds
+
+build/layout/tamsa_lvtail.gds: layout/tamsa_lvtail.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  layout/tamsa_lvtail.tcl < /dev/null > build/layout/tamsa_lvtail.log 2>&1
+	@test -s $@ || { cat build/layout/tamsa_lvtail.log; exit 1; }
+
+layout-png: doc/tamsa_lvtail_layout.png
+
+doc/tamsa_lvtail_layout.png: build/layout/tamsa_lvtail.gds layout/png.py
+	$$PYTHON_EXE layout/png.py $< $@ 400

@@ -1,96 +1,110 @@
-TAMSA OTA open-loop gain and differential hold-loop margin, block bench
-
-vsup vdd 0 {vdd}
-iref vdd iref 20u
-xbias vdd 0 iref vbp vbpc vbnc vbn vbcm tamsa_bias
-
-* open loop, inputs at 0.3 V, 1.7 pF a side
-itail_open 0 tail_open 120u
-vinp_open inp_open 0 dc 0.3 ac 0.5
-vinn_open inn_open 0 dc 0.3 ac 0.5 180
-xopen vdd 0 inp_open inn_open outp_open outn_open tail_open cmfb_open vbp vbpc vbnc vbn tamsa_ota
-clp_open outp_open 0 1.7p
-cln_open outn_open 0 1.7p
-
-* output common mode to 0.85 V through a bench-only loop on cmfb, too slow to act above 1 mHz
-bcm_open cmdrive_open 0 v = max(0, min(v(vdd), v(vbcm) + 1000*((v(outp_open) + v(outn_open))/2 - 0.85)))
-rcm_open cmdrive_open cmfb_open 1meg
-ccm_open cmfb_open 0 1
-
-* hold configuration: 2.5 pF from each output back to its input, 0.5 pF from input to ground
-* the explicit load is 1.28 pF, so that with the 0.42 pF of the divider each output sees 1.7 pF
-itail_hold 0 tail_hold 120u
-xhold vdd 0 xp xn outp outn tail_hold cmfb_hold vbp vbpc vbnc vbn tamsa_ota
-clp outp 0 1.28p
-cln outn 0 1.28p
-cfp outp yp 2.5p
-cfn outn yn 2.5p
-cpp yp 0 0.5p
-cpn yn 0 0.5p
-vcmi cmi 0 0.3
-rbp yp cmi 1g
-rbn yn cmi 1g
-bcm_hold cmdrive_hold 0 v = max(0, min(v(vdd), v(vbcm) + 1000*((v(outp) + v(outn))/2 - 0.85)))
-rcm_hold cmdrive_hold cmfb_hold 1meg
-ccm_hold cmfb_hold 0 1
-
-* loop broken at the gates: series voltage and shunt current injection, differential
-vinjp xp yp dc 0 ac 0
-vinjn xn yn dc 0 ac 0
-iinjp 0 xp dc 0 ac 0
-iinjn 0 xn dc 0 ac 0
+TAMSA OTA in the differential hold loop, open-loop gain and loop phase margin by double injection at its outputs
+* the other blocks come from their schematics where signoff supplies only the OTA
+.include build/netlist/tamsa_sampler.spice
+.include build/netlist/tamsa_cmfb.spice
+.include build/netlist/tamsa_bias.spice
+.include build/netlist/tamsa_lvtail.spice
+.include benches/hold_loop.inc
+xtail vdd 0 xt vbn vbnc tamsa_lvtail
+.param vicm=0.9
 
 .control
 set num_threads=1
-op
-let ocm_open = (v(outp_open) + v(outn_open))/2
-let ocm_hold = (v(outp) + v(outn))/2
-let cmfb_hold = v(cmfb_hold)
-let bcm = v(vbcm)
-let tail_hold = v(tail_hold)
-let fold = v(xhold.fold_p)
-let load = v(xhold.load_p)
-echo "output common mode, open and hold (V): $&ocm_open $&ocm_hold"
-echo "cmfb against vbcm (V): $&cmfb_hold $&bcm"
-echo "tail, fold_p, load_p (V): $&tail_hold $&fold $&load"
+save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
++ v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
++ v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
+tran 0.1n 1590n 0 0.5n
+let vsupdc = @vsup[dc]
+set vddv = $&vsupdc
+* where .op needs the transient fallback, it must run long enough to settle the 10 Mohm paths
+optran 1 1 1 1u 1m 0
 
-* voltage injection, then current injection (Tian)
+* node voltages 40 ns into the sixteenth hold, once the common-mode refresh has converged
+meas tran htp find v(topp) at=1588n > /dev/null
+meas tran htn find v(topn) at=1588n > /dev/null
+meas tran hop find v(voutp) at=1588n > /dev/null
+meas tran hon find v(voutn) at=1588n > /dev/null
+meas tran hcm find v(cmfb) at=1588n > /dev/null
+meas tran hfp find v(xsp.flip_high) at=1588n > /dev/null
+meas tran hfn find v(xsn.flip_high) at=1588n > /dev/null
+meas tran hip find v(xsp.in_high) at=1588n > /dev/null
+meas tran hin find v(xsn.in_high) at=1588n > /dev/null
+meas tran hvp find v(vinp) at=1588n > /dev/null
+meas tran hvn find v(vinn) at=1588n > /dev/null
+meas tran hx find v(x) at=1588n > /dev/null
+
+* hold, .op started from the transient
+let out_mid = (tran1.hop + tran1.hon)/2
+let top_mid = (tran1.htp + tran1.htn)/2
+alterparam x_guess = $&tran1.hx
+alterparam out_guess = $&out_mid
+alterparam top_guess = $&top_mid
+alterparam cmfb_guess = $&tran1.hcm
+reset
+alter vrtp dc = $&tran1.htp
+alter vrtn dc = $&tran1.htn
+alter vrop dc = $&tran1.hop
+alter vron dc = $&tran1.hon
+alter vrcm dc = $&tran1.hcm
+alter vrfp dc = $&tran1.hfp
+alter vrfn dc = $&tran1.hfn
+alter vrip dc = $&tran1.hip
+alter vrin dc = $&tran1.hin
+alter vrvp dc = $&tran1.hvp
+alter vrvn dc = $&tran1.hvn
+alter vphi1 dc = 0
+alter vphi1e dc = 0
+alter vphi2 dc = $vddv
+alter @vphi1[pulse] = [ 0 0 0 0.3n 0.3n 45.7n 100n ]
+alter @vphi1e[pulse] = [ 0 0 0 0.3n 0.3n 44.7n 100n ]
+alter @vphi2[pulse] = [ $vddv $vddv 48n 0.3n 0.3n 49.7n 100n ]
+op
+let op_x = v(x)
+let op_ocm = (v(voutp) + v(voutn))/2
+let op_vod = v(voutp) - v(voutn)
+let ref_ocm = (tran1.hop + tran1.hon)/2
+let ref_vod = tran1.hop - tran1.hon
+let op_hold_err_mv = 1e3*max(max(abs(op_x - tran1.hx), abs(op_ocm - ref_ocm)), abs(op_vod - ref_vod))
+echo "hold operating point against the transient (mV): $&op_hold_err_mv"
+echo "output common mode, tail node x (V): $&op_ocm $&op_x"
+
+* voltage, then current injection, differential, from 1 Hz so that the first point is the dc gain
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 180
-ac dec 40 1 3g
+ac dec 20 1 10g
+let tv = -(v(xop) - v(xon))/(v(voutp) - v(voutn))
+* the OTA alone, from its inputs (top plates) to its outputs, with the loop's loads on both
+let ota = (v(xop) - v(xon))/(v(topp) - v(topn))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
 alter @iinjn[acphase] = 180
-ac dec 40 1 3g
-
-* open-loop gain from the first run
-let gain = (ac1.v(outp_open) - ac1.v(outn_open))/(ac1.v(inp_open) - ac1.v(inn_open))
-let gain_mag = abs(gain)
-let gain_db = db(gain_mag[0])
-let gain_ph = 180/pi*cph(gain)
-let sign_ph = gain_ph[0]
-echo "gain_db = $&gain_db"
-echo "phase of outp against inp at 1 Hz (deg): $&sign_ph"
-meas ac ugf_hz when gain_mag=1 fall=1
-let ugf_mhz = 1e-6*ugf_hz
-echo "ugf_mhz = $&ugf_mhz"
-
-* loop gain, positive for negative feedback above the 50 Hz corner of the 1 Gohm paths
-let vx = (ac1.v(xp) - ac1.v(xn))/2
-let iv = (ac1.i(vinjp) - ac1.i(vinjn))/2
-let vx2 = (v(xp) - v(xn))/2
-let iv2 = (i(vinjp) - i(vinjn))/2
-let loop = -1/(1 - 1/(2*(iv*vx2 - vx*iv2) + vx + iv2))
+ac dec 20 1 10g
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+let idrv = (i(vinjp) - i(vinjn))/2
+let ti = idrv/(1 - idrv)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
+
+let ota_mag = abs(ac1.ota)
+let gain_db = db(ota_mag[0])
+let ota_ph = 180/pi*cph(ac1.ota)
+let ota_sign = ota_ph[0]
+let loop_db = db(loop_mag[0])
+echo "gain_db = $&gain_db"
+echo "phase of the OTA's gain at 1 Hz, outp against inp (deg): $&ota_sign"
+echo "loop gain at 1 Hz (dB): $&loop_db"
 meas ac fc_hz when loop_mag=1 fall=1
 meas ac ph_fc find loop_ph at=fc_hz
+* phase is taken from its low-frequency value, which is 0 for a negative loop
+let ph_dc = loop_ph[0]
+let pm_deg = 180 + ph_fc - 360*floor((ph_dc + 180)/360)
 let fc_mhz = 1e-6*fc_hz
-let pm_deg = 180 + ph_fc
-echo "fc_mhz = $&fc_mhz"
+echo "crossover (MHz): $&fc_mhz"
 echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -10,7 +10,7 @@ xdut vdd 0 x vbn vbnc tamsa_lvtail
 vx vdd x dc 0.6 ac 1
 
 * single transistor of M2's size, its gate found at vdd - x = 0.6 V
-xsingle xs gs vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=192 nf=24
+xsingle xs gs vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=256 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

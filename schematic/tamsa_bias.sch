@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l9 lab=vbnc}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l11 lab=vss}
 T {W=4 L=0.5: N cascode, as in the loads} -60 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l12 lab=n1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l14 lab=vss}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l41 lab=vbnc}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l42 lab=n3}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l43 lab=vss}
 T {W=4 L=0.5: N cascode} 740 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l44 lab=n3}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l45 lab=vbn}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l46 lab=vss}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1180 100 0 0 {name=l57 lab=vbnc}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l58 lab=n4}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l59 lab=vss}
 T {W=4 L=0.5: N cascode} 1140 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M11 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M11 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l60 lab=n4}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l61 lab=vbn}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l62 lab=vss}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1580 100 0 0 {name=l73 lab=vbnc}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l74 lab=n5}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l75 lab=vss}
 T {W=4 L=0.5: N cascode} 1540 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M18 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M18 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l76 lab=n5}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l77 lab=vbcm}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l78 lab=vss}

@@ -13,14 +13,14 @@ C {devices/ipin.sym} -400 -470 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=vbnc}
 
 T {mirror load} 0 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.35 W=24 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=m}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {W=8 L=0.35: one finger of M2's unit at
 M2's current density, so m and z sit level} -60 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.35 W=24 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=m}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=z}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
 T {W=8 L=0.35: matches M7} 240 -255 0 0 0.2 0.2 {}
 
 T {reference and output} 600 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.35 W=96 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.5 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=z}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=y}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vdd}
 T {W=96 L=0.35 nf=12: twelve fingers of the M2 unit,
 60 uA, 1:2 to M2. At 1:6 the path through M2 and x
 gave 26 deg in hold, where the pair's gates float} 540 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M2 L=0.35 W=192 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M2 L=0.5 W=256 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=z}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l15 lab=x}
@@ -45,20 +45,20 @@ T {W=192 L=0.35 nf=24: 120 uA at |VGS| 0.38 V
 (0.59 V at ss_cold), short L for headroom} 840 -255 0 0 0.2 0.2 {}
 
 T {error amplifier} 0 -110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l17 lab=m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=y}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l19 lab=s}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l20 lab=vss}
 T {W=40 L=0.5 nf=4: weak inversion, VGS about
 0.45 V, so s stays above ground at x = 0.5 V} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l21 lab=z}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l22 lab=x}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l23 lab=s}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
 T {W=40 L=0.5 nf=4: matches M6} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 270 0 1 {name=l25 lab=s}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 170 330 0 1 {name=l27 lab=vss}
@@ -98,30 +98,10 @@ C {devices/lab_pin.sym} 620 330 0 1 {name=l36 lab=ycas}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l37 lab=vss}
 T {W=12 L=0.5 nf=3: three cascode units,
 its gm ro ro sets the tail's Rout} 540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M3 L=1 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M3 L=1 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l38 lab=ycas}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l39 lab=vbn}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l41 lab=vss}
 T {W=12 L=1 nf=3: three N units, 60 uA} 840 345 0 0 0.2 0.2 {}
 
-T {estimated wiring} 1200 -110 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1200 0 0 0 {name=Cw_z m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l42 lab=z}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l43 lab=vss}
-C {devices/capa.sym} 1350 0 0 0 {name=Cw_y m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1350 -30 0 1 {name=l44 lab=y}
-C {devices/lab_pin.sym} 1350 30 0 1 {name=l45 lab=vss}
-C {devices/capa.sym} 1500 0 0 0 {name=Cw_m m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 -30 0 1 {name=l46 lab=m}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l47 lab=vss}
-C {devices/capa.sym} 1200 200 0 0 {name=Cw_s m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 170 0 1 {name=l48 lab=s}
-C {devices/lab_pin.sym} 1200 230 0 1 {name=l49 lab=vss}
-C {devices/capa.sym} 1350 200 0 0 {name=Cw_ycas m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1350 170 0 1 {name=l50 lab=ycas}
-C {devices/lab_pin.sym} 1350 230 0 1 {name=l51 lab=vss}
-C {devices/capa.sym} 1500 200 0 0 {name=Cw_comp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 170 0 1 {name=l52 lab=comp}
-C {devices/lab_pin.sym} 1500 230 0 1 {name=l53 lab=vss}
-T {z runs across the M1/M2 array} 1160 260 0 0 0.2 0.2 {}

@@ -30,38 +30,38 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=tail}
 T {same as Min_p, well on tail} 340 50 0 0 0.2 0.2 {}
 T {folding sinks} -40 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Msink_p L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Msink_p L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l9 lab=fold_p}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
 T {W=18.5 L=2: 60 of the 120 uA fold current from the L=1 vbn unit (the ratio holds within 1 % over the corners); L=2 for 37 um2 against offset} -60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=Msink_n L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=Msink_n L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l13 lab=fold_n}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l16 lab=vss}
 T {same as Msink_p} 340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=Mcm_p L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=Mcm_p L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l17 lab=fold_p}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l18 lab=cmfb}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l20 lab=vss}
 T {W=18.5 L=2 on cmfb: 60 uA at vbcm, a large share for a small common-mode offset; as Msink_p} 740 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mcm_n L=2 W=18.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mcm_n L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l21 lab=fold_n}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l22 lab=cmfb}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l24 lab=vss}
 T {same as Mcm_p} 1140 300 0 0 0.2 0.2 {}
 T {nmos cascodes} -40 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mcasn_p L=1 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mcasn_p L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=outp}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l27 lab=fold_p}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=vss}
 T {W=96 L=1: W/L 4x the vbnc reference, so fold_p sits near 0.37 V where a sink unit has 4 uS} -60 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=Mcasn_n L=1 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=Mcasn_n L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l30 lab=vbnc}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l31 lab=fold_n}
@@ -92,18 +92,3 @@ C {devices/lab_pin.sym} 1220 780 0 1 {name=l46 lab=load_n}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l47 lab=vbp}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l48 lab=vdd}
 T {three P units} 1140 800 0 0 0.2 0.2 {}
-T {wire loads} 760 -120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 0 0 0 {name=Cw_fold_p m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l49 lab=fold_p}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l50 lab=vss}
-T {5f: pair to sink, across the array} 740 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 0 0 0 {name=Cw_fold_n m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l51 lab=fold_n}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l52 lab=vss}
-C {devices/capa.sym} 1200 0 0 0 {name=Cw_load_p m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l53 lab=load_p}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l54 lab=vss}
-T {3f: short strap} 1140 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 0 0 0 {name=Cw_load_n m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 -30 0 1 {name=l55 lab=load_n}
-C {devices/lab_pin.sym} 1400 30 0 1 {name=l56 lab=vss}
