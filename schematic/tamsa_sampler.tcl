@@ -9,9 +9,10 @@ array set pins {
     cap  {c0 {0 -30} c1 {0 30}}
 }
 array set symbol {
-    nfet_01v8    {sky130_fd_pr/nfet_01v8.sym nfet}
-    pfet_01v8    {sky130_fd_pr/pfet_01v8.sym pfet}
-    cap_mim_m3_1 {sky130_fd_pr/cap_mim_m3_1.sym cap}
+    nfet_01v8     {sky130_fd_pr/nfet_01v8.sym nfet}
+    nfet_01v8_lvt {sky130_fd_pr/nfet_01v8_lvt.sym nfet}
+    pfet_01v8     {sky130_fd_pr/pfet_01v8.sym pfet}
+    cap_mim_m3_1  {sky130_fd_pr/cap_mim_m3_1.sym cap}
 }
 
 # model name W L nf {pin net ...} note
@@ -39,37 +40,54 @@ foreach {phase wn1 wn2} {phi1 1.5 1 phi1e 1 2 phi2 1 1} {
     fet pfet_01v8 Mp_${phase}_b $wp2 0.15 1 ${phase}_t ${phase}_n vdd vdd "W=$wp2: same delay on every phase"
 }
 
-# bootstrapped nmos switch from track (the driven side) to far, on while phase is high
-proc boot {tag phase track far wsw nfsw cbw swnote cbnote wpre wtrk wtop wchg wlow wdis} {
+# inverters c, d and e give the bootstraps a late complement (nl) of phi1 and phi2
+foreach phase {phi1 phi2} {
+    fet nfet_01v8 Mn_${phase}_c 0.42 0.15 1 ${phase}_nd ${phase}_t vss vss "W=0.42: slow stage, small load on the true phase"
+    fet pfet_01v8 Mp_${phase}_c 0.42 0.15 1 ${phase}_nd ${phase}_t vdd vdd "W=0.42: slow stage"
+    fet nfet_01v8 Mn_${phase}_d 0.42 0.15 1 ${phase}_td ${phase}_nd vss vss "W=0.42: slow stage"
+    fet pfet_01v8 Mp_${phase}_d 0.42 0.15 1 ${phase}_td ${phase}_nd vdd vdd "W=0.42: slow stage, small overshoot into inverter e"
+    fet nfet_01v8 Mn_${phase}_e 1.5 0.15 1 ${phase}_nl ${phase}_td vss vss "W=1.5: nl falls 0.2 to 0.4 ns after the true phase rises"
+    fet pfet_01v8 Mp_${phase}_e 2 0.15 1 ${phase}_nl ${phase}_td vdd vdd "W=2: holds nl high against the Miller step of td"
+}
+
+# bootstrapped nmos switch from track (the driven side) to far, on while phase is high. At turn-on
+# the top plate of Cb reaches the gate while the bottom plate is still held at vss, and the bottom
+# plate is let go only on the late complement. At turn-off the bottom plate is pulled down first
+# and the gate's discharge opens on the late complement, so no device carries the boosted gate
+# voltage alone.
+proc boot {tag phase track far wsw nfsw cbw swnote cbnote wtrk wtop wchg wlow wdrop wstk wdis wwait} {
     set g ${tag}_gate
     set lo ${tag}_low
     set hi ${tag}_high
     set ctl ${tag}_ctl
     set stk ${tag}_stack
+    set foot ${tag}_foot
     set n ${phase}_n
     set t ${phase}_t
+    set late ${phase}_nl
     fet nfet_01v8 Msw_$tag $wsw 0.15 $nfsw $far $g $track vss $swnote
     mim Cb_$tag $cbw $cbw $hi $lo $cbnote
     fet pfet_01v8 Mchg_$tag $wchg 0.15 1 $hi $g vdd $hi "W=$wchg: recharges Cb in the off phase, well on $hi"
-    fet nfet_01v8 Mlow_$tag $wlow 0.15 1 $lo $n vss vss "W=$wlow: Cb bottom to vss when off"
-    fet nfet_01v8 Mpre_$tag $wpre 0.15 1 $lo $t $track vss "W=$wpre: keeps Cb bottom above vss at turn-on"
+    fet nfet_01v8 Mlow_$tag $wlow 0.15 1 $lo $late vss vss "W=$wlow: Cb bottom within 60 mV of vss while Cb charges the gate"
+    fet nfet_01v8 Mdrop_$tag $wdrop 0.15 1 $lo $n vss vss "W=$wdrop: Cb bottom down from turn-off, so the gate falls with it"
     fet nfet_01v8 Mtrk_$tag $wtrk 0.15 1 $lo $g $track vss "W=$wtrk: Cb bottom follows $track"
     fet pfet_01v8 Mtop_$tag $wtop 0.15 1 $g $ctl $hi $hi "W=$wtop: Cb top onto gate, well on $hi"
     fet nfet_01v8 Mctl_$tag 1 0.15 1 $ctl $g $lo vss "W=1: holds Mtop_$tag gate at Cb bottom"
-    fet nfet_01v8 Mon_$tag 1 0.15 1 $ctl $t $lo vss "W=1: starts the boost"
-    fet pfet_01v8 Moff_$tag 1 0.15 1 $ctl $t vdd vdd "W=1: Mtop_$tag off while $phase is low"
-    fet nfet_01v8 Mstk_$tag $wdis 0.15 1 $g vdd $stk vss "W=$wdis: keeps the boosted gate off Mdis_$tag"
-    fet nfet_01v8 Mdis_$tag $wdis 0.15 1 $stk $n vss vss "W=$wdis: gate off within 0.3 ns"
+    fet nfet_01v8 Mon_$tag 0.7 0.15 1 $ctl $t $lo vss "W=0.7: starts the boost, small to couple little of $t into $ctl"
+    fet pfet_01v8 Moff_$tag 0.42 0.15 1 $ctl $t vdd vdd "W=0.42: Mtop_$tag off while $phase is low, minimum for the same reason"
+    fet nfet_01v8_lvt Mstk_$tag $wstk 0.15 2 $g vdd $stk vss "W=$wstk nf=2, lvt: conducts with its source high enough to keep VDS within 1.98 V, shared drain keeps $g light"
+    fet nfet_01v8 Mdis_$tag $wdis 0.15 1 $stk $n $foot vss "W=$wdis: cuts the discharge first at turn-on, small to couple little of $n into $g"
+    fet nfet_01v8 Mwait_$tag $wwait 0.15 1 $foot $late vss vss "W=$wwait: discharges the gate once Cb bottom is down"
 }
 
 boot in phi1 in bot 48 8 22 \
     "W=48 nf=8: Ron 22 to 24 ohm at tt, 33 at ss_hot" \
-    "W=L=22: 1 pF, gate drive 0.88 vdd" \
-    1 8 8 6 4 4
-boot flip phi2 out bot 16 2 14 \
-    "W=16 nf=2: Ron 73 ohm at tt, 100 at ss_hot" \
-    "W=L=14: 0.4 pF, gate drive 0.87 vdd" \
-    0.5 4 4 4 2 2
+    "W=L=22: 1 pF, gate drive 0.87 vdd" \
+    8 8 6 14 4 12 2 4
+boot flip phi2 out bot 16 2 16 \
+    "W=16 nf=2: Ron 71 ohm at tt, 96 at ss_hot" \
+    "W=L=16: 0.5 pF, gate drive 0.89 vdd, settled 2 cycles after the ramp" \
+    4 4 4 10 2 6 1 2
 
 fet nfet_01v8 Mcm 4 0.15 1 top phi1e_t vcmi vss "W=4: 0.7 ns with Cs, about 2 fC of charge"
 mim Cs 35 35 top bot "W=L=35: 2.5 pF, kT/C and offset budget"
@@ -77,9 +95,10 @@ mim Cdec 27 27 vcmi vss "W=L=27: 1.5 pF holds vcmi against the top plate"
 
 # estimated wire loads, dropped once the cell is drawn
 set wires {
-    bot 10f in_gate 5f in_low 5f in_high 5f in_ctl 2f in_stack 2f
-    flip_gate 5f flip_low 4f flip_high 4f flip_ctl 2f flip_stack 2f
-    phi1_n 3f phi1_t 3f phi1e_n 2f phi1e_t 3f phi2_n 3f phi2_t 3f
+    bot 10f in_gate 5f in_low 5f in_high 5f in_ctl 2f in_stack 2f in_foot 2f
+    flip_gate 5f flip_low 4f flip_high 4f flip_ctl 2f flip_stack 2f flip_foot 2f
+    phi1_n 3f phi1_t 3f phi1_nd 2f phi1_td 2f phi1_nl 3f phi1e_n 2f phi1e_t 3f
+    phi2_n 3f phi2_t 3f phi2_nd 2f phi2_td 2f phi2_nl 3f
 }
 
 set ports {iopin vdd iopin vss ipin in iopin top iopin out iopin vcmi ipin phi1 ipin phi1e ipin phi2}
