@@ -5,7 +5,8 @@ TAMSA held sample error, eight levels over +-0.45 V differential at VICM 0.9 V
 .param vicm=0.9 tc=100n
 
 * supply and references
-vsup vdd 0 {vdd}
+* the circuit starts from zero through a 20 ns supply ramp rather than from an operating point
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
@@ -36,7 +37,7 @@ cln voutn 0 1p
 .control
 set num_threads=1
 save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn)
-tran 0.1n 1300n 0 0.5n
+tran 0.1n 1300n 0 0.5n uic
 let vid = v(sinp) - v(sinn)
 let vod = v(voutp) - v(voutn)
 let phi2 = v(phi2)

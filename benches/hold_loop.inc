@@ -1,7 +1,8 @@
 * the OTA outputs are opened for injection (xop to voutp, xon to voutn), and each deck adds the tail
 .include benches/levels.inc
 
-vsup vdd 0 {vdd}
+* the circuit starts from zero through a 20 ns supply ramp rather than from an operating point
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100

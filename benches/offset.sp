@@ -3,7 +3,8 @@ TAMSA input-referred hold offset, one mismatch sample a run
 .include spice/tamsa.sp
 
 * supply and references
-vsup vdd 0 {vdd}
+* the circuit starts from zero through a 20 ns supply ramp rather than from an operating point
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
@@ -33,7 +34,7 @@ cln voutn 0 1p
 .control
 set num_threads=1
 save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn)
-tran 0.1n 800n 0 0.5n
+tran 0.1n 800n 0 0.5n uic
 let vid = v(sinp) - v(sinn)
 let vic = (v(sinp) + v(sinn))/2
 let vod = v(voutp) - v(voutn)

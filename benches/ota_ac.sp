@@ -13,7 +13,7 @@ set num_threads=1
 save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
-tran 0.1n 1590n 0 0.5n
+tran 0.1n 1590n 0 0.5n uic
 let vsupdc = @vsup[dc]
 set vddv = $&vsupdc
 * where .op needs the transient fallback, it must run long enough to settle the 10 Mohm paths

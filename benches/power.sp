@@ -4,7 +4,8 @@ TAMSA supply power at 10 MS/s with a full-scale tone, bench clocks excluded
 .param vicm=0.9
 
 * supply and references
-vsup vdd 0 {vdd}
+* the circuit starts from zero through a 20 ns supply ramp rather than from an operating point
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
@@ -32,7 +33,7 @@ cln voutn 0 1p
 .control
 set num_threads=1
 save v(vdd) i(vsup)
-tran 0.1n 2000n 0 0.5n
+tran 0.1n 2000n 0 0.5n uic
 * ten whole cycles after ten of start-up; iref is drawn from vsup and counted
 let supply_w = -v(vdd)*i(vsup)
 meas tran p_avg avg supply_w from=1000n to=2000n

@@ -4,7 +4,8 @@ TAMSA SFDR, 31/64 fs full-scale tone, 64 held samples after 20 discarded cycles
 .param vicm=0.9
 
 * supply and references
-vsup vdd 0 {vdd}
+* the circuit starts from zero through a 20 ns supply ramp rather than from an operating point
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
@@ -33,7 +34,7 @@ cln voutn 0 1p
 .control
 set num_threads=1
 save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn)
-tran 0.1n 8400n 0 0.2n
+tran 0.1n 8400n 0 0.2n uic
 let vid = v(sinp) - v(sinn)
 let vod = v(voutp) - v(voutn)
 let phi2 = v(phi2)

@@ -21,7 +21,7 @@ vgs vdd gs dc 0.4
 * so the headroom figures do not depend on device names inside the cell
 ez zcopy 0 xdut.z 0 1
 es scopy 0 xdut.s 0 1
-xm5copy zcopy x scopy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4
+xm5copy zcopy x scopy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=160 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -37,8 +37,14 @@ let v_supply = v(vdd)
 let v_end = v_supply - 0.5 + 1e-3
 set v_end_value = $&v_end
 
-* gate of the single transistor for the same current
-dc vgs 0.1 1.0 1e-3
+* gate of the single transistor for the same current, coarse then fine: each point solves the
+* tail's high-gain loop again, which takes gmin stepping, so the sweeps are kept short
+dc vgs 0.1 1.0 10e-3
+let i_single = -i(vxs)
+meas dc vsg_coarse find v-sweep when i_single=$i_ref_value
+let fine_start = vsg_coarse - 12e-3
+let fine_stop = vsg_coarse + 12e-3
+dc vgs $&fine_start $&fine_stop 0.5e-3
 let i_single = -i(vxs)
 meas dc vsg_single find v-sweep when i_single=$i_ref_value
 alter vgs dc = $&vsg_single
@@ -53,6 +59,8 @@ foreach vdx 0.25 0.4
   echo "vz_0$&tag = $&v(xdut.z)"
   echo "vamp_src_0$&tag = $&v(xdut.s)"
   echo "vds_margin_0$&tag = $&margin"
+  let y_minus_x = v(xdut.y) - v(x)
+  echo "y_minus_x_0$&tag = $&y_minus_x"
 end
 
 * output resistance at 1 Hz
@@ -65,6 +73,19 @@ foreach vdx 0.25 0.3 0.4 0.5 0.6
   let rout_single = real(-1/i(vxs))
   echo "$vdx $&rout_tail $&rout_single" >> tail_rout.txt
 end
+
+* the loop's gain falls above a few MHz, so the ratio is printed there too, at vdd - x = 0.25 V
+alter vx dc = 0.25
+alter vxs dc = 0.25
+ac lin 1 1meg 1meg
+let ratio = abs(1/i(vx))/abs(1/i(vxs))
+echo "rout_ratio_1mhz = $&ratio"
+ac lin 1 3meg 3meg
+let ratio = abs(1/i(vx))/abs(1/i(vxs))
+echo "rout_ratio_3mhz = $&ratio"
+ac lin 1 10meg 10meg
+let ratio = abs(1/i(vx))/abs(1/i(vxs))
+echo "rout_ratio_10mhz = $&ratio"
 
 * current from x = 0.5 V up to vdd - 0.25 V
 alter vx dc = 0.6

@@ -5,7 +5,8 @@ TAMSA hold common-mode window and saturation margins, full-scale cycles then zer
 .param vicm=0.9 tc=100n
 
 * supply and references
-vsup vdd 0 {vdd}
+* the circuit starts from zero through a 20 ns supply ramp rather than from an operating point
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 iref vdd iref 20u
 vocm vocm_s 0 0.85
 rocm vocm_s vocm 100
@@ -37,7 +38,7 @@ cln voutn 0 1p
 set num_threads=1
 save v(xdut.topp) v(xdut.topn) v(xdut.x) v(vdd)
 * stops 40 ns after the fourteenth hold start, so that the devices' last point is the held sample
-tran 0.1n 1388.3n 0 0.5n
+tran 0.1n 1388.3n 0 0.5n uic
 meas tran top_min_p min v(xdut.topp) from=700n to=1388n
 meas tran top_min_n min v(xdut.topn) from=700n to=1388n
 let top_min = min(top_min_p, top_min_n)

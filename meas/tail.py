@@ -72,6 +72,9 @@ def main():
     except MeasError as error:
         print(f"tail.py: {error}", file=sys.stderr)
         return 1
+    for vdx, tail, single in rout_rows:
+        tag = f"{round(100 * vdx):03d}"
+        print(f"rout_sign_{tag} = {1 if tail >= 0.0 else -1:+d}")
     print(f"rout_ratio = {ratio:.4g}")
     print(f"rout_sign = {sign:+d}")
     print(f"idev_pct = {idev:.4g}")

@@ -11,4 +11,23 @@ xtail vdd vss x vbn vbnc tamsa_lvtail
 xcmfb vdd vss voutp voutn cmfb vocm vbcm phi1 phi2 tamsa_cmfb
 xbias vdd vss iref vbp vbpc vbnc vbn vbcm tamsa_bias
 
+* estimated wiring between the blocks, about 0.1 fF/um of metal 2 or 3 over the runs of a floorplan
+* with the samplers beside the OTA; the two sides of the signal path are loaded alike
+cw_topp topp vss 20f
+cw_topn topn vss 20f
+cw_voutp voutp vss 30f
+cw_voutn voutn vss 30f
+cw_x x vss 15f
+cw_cmfb cmfb vss 20f
+cw_vbp vbp vss 20f
+cw_vbpc vbpc vss 20f
+cw_vbnc vbnc vss 25f
+cw_vbn vbn vss 25f
+cw_vbcm vbcm vss 15f
+cw_phi1 phi1 vss 40f
+cw_phi1e phi1e vss 30f
+cw_phi2 phi2 vss 40f
+cw_vcmi vcmi vss 30f
+cw_vocm vocm vss 15f
+
 .ends
