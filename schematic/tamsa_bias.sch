@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 420 130 0 1 {name=l26 lab=n2}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l27 lab=vss}
 T {W=4 L=0.5: copy of the N cascode, so vbnc
 tracks its VGS with body effect} 340 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6 L=1 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l28 lab=n2}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l29 lab=vbnc}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l30 lab=vss}
@@ -111,14 +111,8 @@ C {devices/lab_pin.sym} 1180 -200 0 0 {name=l53 lab=vbpc}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l54 lab=vbpc}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l55 lab=vdd}
 T {W=16 L=0.5: copy of the P cascode} 1140 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l56 lab=vbpc}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l57 lab=vbnc}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l58 lab=n4}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l59 lab=vss}
-T {W=4 L=0.5: N cascode} 1140 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M11 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l60 lab=n4}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l60 lab=vbpc}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l61 lab=vbn}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l63 lab=vss}
@@ -167,9 +161,6 @@ C {devices/lab_pin.sym} 100 680 0 1 {name=l87 lab=vss}
 C {devices/capa.sym} 250 650 0 0 {name=Cw_p3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 250 620 0 1 {name=l88 lab=p3}
 C {devices/lab_pin.sym} 250 680 0 1 {name=l89 lab=vss}
-C {devices/capa.sym} 400 650 0 0 {name=Cw_n4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 620 0 1 {name=l90 lab=n4}
-C {devices/lab_pin.sym} 400 680 0 1 {name=l91 lab=vss}
 C {devices/capa.sym} 550 650 0 0 {name=Cw_p4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 550 620 0 1 {name=l92 lab=p4}
 C {devices/lab_pin.sym} 550 680 0 1 {name=l93 lab=vss}

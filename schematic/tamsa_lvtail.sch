@@ -13,14 +13,14 @@ C {devices/ipin.sym} -400 -470 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=vbnc}
 
 T {mirror load} 0 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.5 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=m}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {W=8 L=0.35: one finger of M2's unit at
 M2's current density, so m and z sit level} -60 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.5 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=m}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=z}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l22 lab=x}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l23 lab=s}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
 T {W=40 L=0.5 nf=4: matches M6} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 270 0 1 {name=l25 lab=s}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 170 330 0 1 {name=l27 lab=vss}
