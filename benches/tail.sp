@@ -39,7 +39,7 @@ set v_end_value = $&v_end
 
 * gate of the single transistor for the same current, coarse then fine: each point solves the
 * tail's high-gain loop again, which takes gmin stepping, so the sweeps are kept short
-dc vgs 0.1 1.0 10e-3
+dc vgs 0 $&v_supply 10e-3
 let i_single = -i(vxs)
 meas dc vsg_coarse find v-sweep when i_single=$i_ref_value
 let fine_start = vsg_coarse - 12e-3

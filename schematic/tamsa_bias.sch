@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l12 lab=n1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l15 lab=vss}
-T {W=4 L=1: N unit at the loads' VDS} -60 345 0 0 0.2 0.2 {}
+T {W=16 L=1 nf=2: N unit at the loads' VDS, 20 uA at a quarter of the first cut's density, so that every vbn device has a low VDSsat} -60 345 0 0 0.2 0.2 {}
 
 T {vbnc} 400 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M3 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -68,8 +68,8 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l28 lab=n2}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l29 lab=vbnc}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l31 lab=vss}
-T {W=1 L=1: triode, drops 0.27 V at tt
-(0.22 to 0.32 V over the corners)} 340 345 0 0 0.2 0.2 {}
+T {W=1.4 L=1: triode; a smaller drop than at W=1 lowers vbnc and the folding node
+over the corners} 340 345 0 0 0.2 0.2 {}
 
 T {vbp} 800 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M10 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l44 lab=n3}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l45 lab=vbn}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l47 lab=vss}
-T {W=4 L=1: N unit, 20 uA} 740 345 0 0 0.2 0.2 {}
+T {W=16 L=1 nf=2: N unit, 20 uA} 740 345 0 0 0.2 0.2 {}
 
 T {vbpc} 1200 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M14 L=1 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l60 lab=vbpc}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l61 lab=vbn}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l63 lab=vss}
-T {W=4 L=1: N unit, 20 uA} 1140 345 0 0 0.2 0.2 {}
+T {W=16 L=1 nf=2: N unit, 20 uA, straight into the vbpc diode; an N cascode here had no room at ss_cold} 1140 345 0 0 0.2 0.2 {}
 
 T {vbcm} 1600 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M15 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1620 270 0 1 {name=l76 lab=n5}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l77 lab=vbcm}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l79 lab=vss}
-T {W=4 L=1: N unit in its own diode branch, so
+T {W=16 L=1 nf=2: N unit in its own diode branch, so
 the CMFB reference matches vbn} 1540 345 0 0 0.2 0.2 {}
 
 T {estimated wiring, 2 fF each (short local runs)} -400 520 0 0 0.25 0.25 {}

@@ -18,14 +18,15 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=m}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {W=8 L=0.35: one finger of M2's unit at
-M2's current density, so m and z sit level} -60 -255 0 0 0.2 0.2 {}
+T {W=12 L=0.5 nf=2: M2's length, and wide enough that
+VDSsat stays 50 mV under |VGS(M2)| at fs_hot (0.18 V);
+at L=0.35 the diode fell to 33 mV and the mirror failed} -60 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=m}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=z}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
-T {W=8 L=0.35: matches M7} 240 -255 0 0 0.2 0.2 {}
+T {W=12 L=0.5 nf=2: matches M7} 240 -255 0 0 0.2 0.2 {}
 
 T {reference and output} 600 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.5 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -33,7 +34,7 @@ C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=z}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=y}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vdd}
-T {W=96 L=0.35 nf=12: twelve fingers of the M2 unit,
+T {W=128 L=0.5 nf=16: sixteen fingers of the M2 unit,
 60 uA, 1:2 to M2. At 1:6 the path through M2 and x
 gave 26 deg in hold, where the pair's gates float} 540 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M2 L=0.5 W=256 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -41,8 +42,9 @@ C {devices/lab_pin.sym} 920 -330 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=z}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l15 lab=x}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l16 lab=vdd}
-T {W=192 L=0.35 nf=24: 120 uA at |VGS| 0.38 V
-(0.59 V at ss_cold), short L for headroom} 840 -255 0 0 0.2 0.2 {}
+T {W=256 L=0.5 nf=32: 120 uA at |VGS| 0.46 V (0.68 V
+at ss_cold, 0.21 V at fs_hot); at L=0.35 it fell to
+0.06 V at fs_hot and left the mirror no room} 840 -255 0 0 0.2 0.2 {}
 
 T {error amplifier} 0 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -50,21 +52,21 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l17 lab=m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=y}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l19 lab=s}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l20 lab=vss}
-T {W=40 L=0.5 nf=4: weak inversion, VGS about
-0.45 V, so s stays above ground at x = 0.5 V} -60 45 0 0 0.2 0.2 {}
+T {W=160 L=0.5 nf=16: weak inversion, so that s
+sits high enough for M9 at the lowest x (fs_hot)} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l21 lab=z}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l22 lab=x}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l23 lab=s}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
-T {W=40 L=0.5 nf=4: matches M6} 240 45 0 0 0.2 0.2 {}
+T {W=160 L=0.5 nf=16: matches M6} 240 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 270 0 1 {name=l25 lab=s}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 170 330 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 170 300 0 1 {name=l28 lab=vss}
-T {W=2 L=1: half an N unit, 10 uA; it goes into
-triode below x = 0.6 V and the pair keeps its gain} 90 345 0 0 0.2 0.2 {}
+T {W=8 L=1 nf=2: half an N unit, 10 uA; less current
+starves the loop, so x settles late in hold} 90 345 0 0 0.2 0.2 {}
 
 T {start-up} 0 510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 600 0 0 {name=M10 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -72,7 +74,7 @@ C {devices/lab_pin.sym} 170 570 0 1 {name=l54 lab=z}
 C {devices/lab_pin.sym} 130 600 0 0 {name=l55 lab=vbn}
 C {devices/lab_pin.sym} 170 630 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 170 600 0 1 {name=l57 lab=vss}
-T {W=0.42 L=8: about 0.2 uA from z. With x and y low
+T {W=0.42 L=8: under 0.1 uA from z. With x and y low
 the pair is off and z would float to vdd with M1 and M2
 off; this pull-down leaves no such state} 90 645 0 0 0.2 0.2 {}
 
@@ -103,5 +105,5 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=l38 lab=ycas}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l39 lab=vbn}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l41 lab=vss}
-T {W=12 L=1 nf=3: three N units, 60 uA} 840 345 0 0 0.2 0.2 {}
+T {W=48 L=1 nf=12: three N units, 60 uA} 840 345 0 0 0.2 0.2 {}
 

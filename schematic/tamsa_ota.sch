@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 220 0 1 {name=l9 lab=fold_p}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
-T {W=18.5 L=2: 60 of the 120 uA fold current from the L=1 vbn unit (the ratio holds within 1 % over the corners); L=2 for 37 um2 against offset} -60 300 0 0 0.2 0.2 {}
+T {W=74 L=2 nf=10: 60 of the 120 uA fold current, three N units of current at twice their length; 148 um2 against offset} -60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=Msink_n L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l13 lab=fold_n}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l14 lab=vbn}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 820 220 0 1 {name=l17 lab=fold_p}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l18 lab=cmfb}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l20 lab=vss}
-T {W=18.5 L=2 on cmfb: 60 uA at vbcm, a large share for a small common-mode offset; as Msink_p} 740 300 0 0 0.2 0.2 {}
+T {W=74 L=2 nf=10 on cmfb: 60 uA at vbcm, a large share for a small common-mode offset; as Msink_p} 740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mcm_n L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l21 lab=fold_n}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l22 lab=cmfb}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=outp}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l27 lab=fold_p}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=vss}
-T {W=96 L=1: W/L 4x the vbnc reference, so fold_p sits near 0.37 V where a sink unit has 4 uS} -60 550 0 0 0.2 0.2 {}
+T {W=16 L=1 nf=2: dense, so that its VGS puts fold_p 0.1 V lower than the first cut at fs_hot and the pair stays saturated at VICM 1.05 V} -60 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=Mcasn_n L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l30 lab=vbnc}
