@@ -82,3 +82,96 @@ and about three times the area. The first try, W = 24 um at L = 2 um, carried 30
 than its L = 1 um reference at the same gate voltage, and because the switched-capacitor CMFB
 sets the output common mode to vocm plus the difference between cmfb and vbcm, the output common
 mode fell by 60 mV. W = 18.5 um at L = 2 um matches the reference within 1 % at every corner.
+
+## Hold common-mode window
+
+**Input pair in triode at fs_hot.** With fast PMOS and slow NMOS at 1.7 V and 85 C, and VICM at
+1.05 V, the pair's gates sat at 0.13 V in hold, x at 0.49 V and the folding node at 0.42 V, so
+the pair had 62 mV of VDS against 199 mV of VDSsat (held error 8.5 mV). Raising VCMI alone left no
+window against the tail's compliance at ss_cold. Room was made first: every vbn device now runs
+at a quarter of its first density (bias unit W = 16 um, folding sinks W = 74 um, tail sink
+W = 48 um), which brought the sinks' and M9's VDSsat from 0.24 and 0.21 V to about 0.15 V at
+fs_hot; the NMOS cascodes became dense (W = 16 um) and the vbnc triode device wider (1.4 um), which
+lowered the folding node by 0.1 V there. VCMI was then set to 0.53 V from the window bench at all
+five corners. The bounds that remain are M9 at fs_hot and VICM 1.05 V and the tail's compliance
+at ss_cold and VICM 0.75 V, which allow VCMI from about 0.52 to 0.55 V.
+
+**Starved vbpc branch.** The N cascode in the vbpc branch had 36 mV of VDS at ss_cold, because
+vbpc sits only about 0.2 V above ground there. The cascode was removed, and the branch's N unit
+drains vbpc directly with 0.1 V to spare.
+
+**Mirror output without room at fs_hot.** With M1 and M2 at L = 0.35 um, abs(VGS) of M2 fell to
+0.06 V at fs_hot (the short device's DIBL at 1.2 V of VDS), which is all the VDS that the mirror
+output M8 gets. M1 and M2 went to L = 0.5 um (0.21 V at fs_hot, 0.68 V at ss_cold).
+
+**Tail mirror collapsed at fs_hot.** With the mirror load M7 and M8 at W = 24, L = 0.35 um, the
+diode M7 needed only 33 mV of VSG at 1.2 uA at fs_hot, so it sat in triode and carried a third of
+M8's current. The amplifier lost its balance (y 50 mV from x) and the Rout ratio fell to 3.8. The
+mirror now has M2's length (W = 12, L = 0.5 um), and the ratio is 32 or more at every corner on
+the schematic.
+
+**Tail slow to settle in hold.** With the amplifier at 5 uA the tail node x was still moving by
+5 mV 40 ns after hold start at ss_hot and fs_hot, and the loop benches' operating points came out
+4.9 mV from the transient against 5 mV. M9 went back to 10 uA (1.4 mV).
+
+**Top plates below ground before hold.** The top plates dipped to -0.12 V at ff_cold with VICM at
+1.05 V. The cause is the input switch's gate, which falls by vdd + VICM while the top plate
+already floats and couples into the bottom plate; both plates move down together and return when
+the flip switch closes, so the sampled charge is kept. VCMI at 0.53 V keeps the lowest top plate
+at -0.01 V or higher at every corner (window bench).
+
+## Benches
+
+**Tail bench slow on the high-gain loop.** Each point of the 901-point gate sweep of the single
+transistor solved the whole tail again through gmin stepping, four CPU minutes at ss_cold. The
+sweep is now 10 mV coarse over the whole supply and 0.5 mV fine around the crossing (50 s).
+
+**Operating point by transient fallback.** The whole-circuit benches reached their first
+operating point only through ngspice's transient fallback. They now start from zero through a
+20 ns supply ramp (`uic`), and the loop benches run 30 cycles before their operating points.
+
+## Sampler bootstraps
+
+**Top plate joined after the bottom plate was lifted.** Mpre lifted the boost capacitor's bottom
+plate on the true phase before Mtop joined it to the gate, so Mchg and Mtop saw up to 2.13 V at
+ff_cold hold start. Mpre is gone; Mlow holds the bottom plate until a delayed copy of the phase
+(three more inverters), and Mtrk lifts it once the gate is up.
+
+**Bottom plate dip while the boost capacitor charges the gate.** Released one stage after the
+true phase, the bottom plate fell to -0.44 V and put 2.3 V on Mon and Moff at ff_cold. Mlow is
+14/10 um and released on the delayed phase; the dip is now 60 mV at most.
+
+**Stack device at turn-off.** With its gate at vdd, Mstk conducts only below vdd - Vt, so a 2.9 V
+gate put 2.18 to 2.43 V across it at ss_cold however wide it was. Mdrop now pulls the bottom plate
+down first, the discharge opens on the delayed phase through Mwait, and Mstk is an lvt device of
+12/6 um.
+
+**Coupling spikes at hold start.** ctl rose to 1.96 V while the gate dipped to -0.05 V, about
+2.0 V across Mtop and Mctl at ff_cold. Mon is now 0.7 um, Moff 0.42 um and Mdis 2/1 um.
+
+**Flip drive late at start-up.** More grounded capacitance on the flip gate made its drive follow
+the outputs' slow common-mode settling, three start-up cycles at ss_cold. The flip boost capacitor
+went from 14 to 16 um a side.
+
+**Flip gate ahead of the output after the ramp.** With Mdrop_flip at 4 um, gate to bulk of
+Msw_flip reached 2.01 V at ff_cold and VICM 1.05 V while the outputs sat at 1.5 V. Mdrop_flip is
+2 um.
+
+## Layout
+
+**Gate straps off their pads.** The kit's generator centres its bounding box, not the diffusion,
+when a device has no bottom gate contact, so straps placed from the box missed the pads by
+0.015 um (met1.2). The scripts now measure the diffusion and gate-pad boxes inside each generated
+cell.
+
+**Sink fingers far from a tap.** The OTA's sink fingers lay more than 15 um from a p-tap (LU.2).
+Tap bars now cross the substrate ring between the sink rows, drawn across the ring's full width so
+that they leave no notch (li.3, met1.2).
+
+**Top-cell metal over generated contacts.** Magic refuses top-cell li and met1 that partly overlap
+a subcell's contacts. The generator draws the gate vias, and the top cell meets its metal beyond
+them.
+
+**Well and capacitor spacing in the tail.** The gap between blocks was measured from the ring, not
+the well edge (nwell.2a), and Cc sat over a trunk channel (capm.8, capm.11). Both are placed from
+the right edges now.
