@@ -175,3 +175,24 @@ them.
 **Well and capacitor spacing in the tail.** The gap between blocks was measured from the ring, not
 the well edge (nwell.2a), and Cc sat over a trunk channel (capm.8, capm.11). Both are placed from
 the right edges now.
+
+## Extracted core
+
+**Tail loop margin in track at ff_cold.** With the drawn tail (about 65 fF of wiring on z against
+the 10 fF estimate) the tail loop's margin in track fell to 41.4 deg at ff_cold, crossover
+46 MHz, against 45 (hold 54.6 deg). Three attempts, each run with tailloop at ff_cold, VICM 0.75 V,
+and fs_hot, VICM 1.05 V, on the extracted cell:
+
+| attempt | track margin, ff_cold | hold margin, ff_cold | op error, fs_hot | result |
+|---|---|---|---|---|
+| Rc 5.9 to 11.8 kohm (zero at 27 MHz) | 33.3 deg | 76.4 deg | 5.5 mV | worse in track, reverted |
+| Cc 0.5 to 0.7 pF | 60.2 deg | not valid | 11.0 mV | hold .op falls into the tail's off state (x at 5 mV), reverted |
+| Cc 0.7 pF and M10 at L = 2 um | 60.6 deg | not valid | 10.9 mV | off state still found, M8 margin -4 mV at fs_hot, reverted |
+
+The row stays on the pending list with 41.4 deg. The second stable state of the tail in a dc
+solution with the larger Cc is itself a finding: the quartered vbn density cut M10's pull-down
+current below what removes that state.
+
+**Tail settling at hold start on the extracted core.** The loop benches' operating points differ
+from the transient by 6.0 mV at fs_hot and VICM 1.05 V, against 5, because x is still settling
+40 ns after hold start. No fix is in the design yet.
