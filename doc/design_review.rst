@@ -100,9 +100,11 @@ corner is named. Runs are ``signoff sim signoff/tamsa.toml BENCH --corner CORNER
      - The offset, common-mode and settling rows must hold on the extracted core, but the
        whole-circuit benches instantiate schematics.
      - serious
-     - Not built yet: the core is not drawn. The three rows stay on the pending list until the
-       benches run with the extracted tamsa_ota and tamsa_lvtail.
-     - None yet. The row extracted_core in signoff/pending holds the three rows open.
+     - tamsa_ota and tamsa_lvtail are drawn in Magic (layout/), and signoff/tamsa.toml gives both
+       their layouts, so every whole-circuit bench simulates them extracted.
+     - CI run ``signoff run signoff/tamsa.toml``: offset sigma @OFFSET@ over 40 samples at tt,
+       common-mode shift @CMSHIFT@ on the worst sample, settling @SETTLE@ at worst, all on the
+       extracted core.
    * - S3
      - With the clocks running through the supply ramp the bootstraps charge before the count
        begins, which hides a weak charging path.
@@ -118,3 +120,123 @@ corner is named. Runs are ``signoff sim signoff/tamsa.toml BENCH --corner CORNER
      - cmloop runs the hold and the track configuration and reports the lower margin.
      - cmloop, tt: 82.1 deg in hold and 79.9 deg in track; the lowest is 74.7 deg in track at
        ss_cold.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and run at its four corners and at conditions that its CI
+never visited. The cases below (C1 to C13) and the three from the reading of the changed plan (A1
+to A3) were each repaired or tested as shown. Unless a run is named, the figures come from the CI
+run ``signoff run signoff/tamsa.toml`` of the final circuit, with tamsa_ota and tamsa_lvtail
+extracted and the other blocks from their schematics, at all five corners (tt, ss_cold, ss_hot,
+ff_cold, fs_hot) and both ends of the common-mode span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run and result
+   * - C1
+     - At fs_hot and VICM 1.05 V the input pair sat in triode in hold (held error 8.68 mV,
+       settling 0.315 %, SFDR 62.4 dB).
+     - fatal
+     - Every vbn device at a quarter of its first density, dense NMOS cascodes and a wider vbnc
+       triode device (folding node 0.1 V lower at fs_hot), VCMI 0.53 V from the window bench.
+     - window, own rows window_pair, window_tail, window_m9, window_m8 and window_top: @WINDOW@.
+       function at fs_hot, VICM 1.05 V: @FUNC_FS@.
+   * - C2
+     - The settle figure never compared the held value with the sampled input.
+     - serious
+     - The settle post fails unless each long hold ends within 5 mV of the sampled input and the
+       output has stepped; the error is taken against the output's own step.
+     - make test: tests of a wrong final value (4 mV passes, 6 mV fails, both signs), a missing
+       step, no hold before, and unequal holds in both orders. settle: @SETTLE@ at worst.
+   * - C3
+     - The vbpc branch's N cascode had -37 mV of VDS - VDSsat at tt and -126 mV at ss_cold.
+     - serious
+     - The cascode is removed and the branch's N unit drains vbpc. The two self-cascode triode
+       devices (bias M6, M14), the start-up device and diode-connected devices are listed as not
+       meant to be saturated.
+     - window, own row saturation (every other OTA, tail and bias device, VDS - VDSsat at least
+       50 mV in hold): @SAT@.
+   * - C4
+     - Bootstrap devices saw 2.01 to 2.18 V on every cycle.
+     - serious
+     - Top plate joined to the gate before the bottom plate lifts, bottom plate pulled down before
+       the gate discharges (delayed phase, Mdrop, Mwait), lvt stack device.
+     - stress, own rows stress (at most 1.98 V) and stress_junction: @STRESS@.
+   * - C5
+     - The tail's Rout ratio was taken at 1 Hz only, and the sign at the worst point only.
+     - moderate
+     - The tail bench prints the sign at every point and the ratio at 1, 3 and 10 MHz.
+     - tail, tt, extracted (signoff/tamsa_lvtail.toml): signs all positive; ratio @RATIO_F@ at
+       1, 3 and 10 MHz against @RATIO_DC@ at 1 Hz.
+   * - C6
+     - x fell below the amplifier's specified range at hold start, and M9 had no headroom.
+     - moderate
+     - The tail's range row runs from x = 0.5 V, below the lowest x of the running circuit
+       (@XMIN@); M9 gets its headroom from VCMI and a wide, weakly inverted amplifier pair.
+     - tail_range @TAILRANGE@; window_m9 @M9@.
+   * - C7
+     - No wire load on the nets between blocks in the top cell.
+     - moderate
+     - Estimated loads in spice/tamsa.sp on the 16 nets between blocks, alike on the two top
+       plates (20 fF each) and outputs (30 fF each).
+     - Netlist read. Every whole-circuit row of the CI run includes them.
+   * - C8
+     - The top plates dipped to -0.25 V at hold start.
+     - moderate
+     - Cause found: the input switch's gate falls by vdd + VICM while the top plate floats and
+       couples into the bottom plate. VCMI at 0.53 V keeps the dip above -0.1 V.
+     - window_top: @TOP@.
+   * - C9
+     - Tests of the measurement code missed planted slips.
+     - moderate
+     - Tests of sfdr on a synthetic record with a known HD3, of the worst of unequal holds in both
+       orders, and of both start-up cases; meas/tests/test_planted.py applies each slip in
+       tests/cases/ to a copy and needs the copied suite to fail.
+     - make test: 80 tests pass, and all three slips are caught.
+   * - C10
+     - Sizing comments disagreed with the circuit.
+     - moderate
+     - Every sizing note of the OTA, tail and bias rewritten to the present sizes; the tail bench
+       prints y - x.
+     - tail, tt, extracted: y - x @YX@.
+   * - C11
+     - make test failed in a fresh clone.
+     - moderate
+     - make test builds build/venv with numpy and pytest.
+     - .ci/run on a fresh clone with an empty HOME.
+   * - C12
+     - signoff read a tiny err_mv as a value missing its prefix.
+     - moderate
+     - as_printed on the benches with legitimately small figures.
+     - function at ss_cold: 0.143 to 0.148 mV, judged as met.
+   * - C13
+     - Whole-circuit benches reached their operating point only through ngspice's fallback.
+     - moderate
+     - The whole-circuit and loop benches start from zero through a 20 ns supply ramp (uic).
+     - The CI run's notes name only the noise bench's .op, whose .noise needs it.
+   * - A1
+     - VCMI at 0.45 V left the pair in triode at fs_hot; the window was about 3 mV wide.
+     - serious
+     - As C1: room made first, then VCMI set from the window bench's margins.
+     - The window allows VCMI from about 0.52 to 0.55 V (M9 at fs_hot and the tail's compliance
+       at ss_cold bound it); @WINDOW@ at 0.53 V.
+   * - A2
+     - M8 had VSD - VDSsat of -0.07 V at fs_hot whatever VCMI was.
+     - moderate
+     - M1 and M2 at L = 0.5 um, so abs(VGS) of M2 rises to 0.21 V at fs_hot; mirror at
+       W = 12, L = 0.5 um.
+     - window_m8: @M8@.
+   * - A3
+     - A stress figure over every pair of terminals reads 2.94 V in every bootstrap.
+     - moderate
+     - The figure is abs(VGS), abs(VGD), abs(VDS), and gate to bulk only while the channel is not
+       inverted; junction reverse bias apart, against 5.5 V, the class of the kit's diode models
+       for these junctions (the kit states no rating).
+     - stress at ff_cold, VICM 1.05 V: @STRESS_FF@.
