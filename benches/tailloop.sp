@@ -10,6 +10,7 @@ iinjz 0 zgate dc 0 ac 0
 .control
 set num_threads=1
 save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
++ v(iref) v(vbp) v(vbpc) v(vbnc) v(vbn) v(vbcm)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn) v(zamp) v(zgate) i(vinjz)
 tran 0.1n 2990n 0 0.5n uic
@@ -31,6 +32,12 @@ meas tran hin find v(xsn.in_high) at=2988n > /dev/null
 meas tran hvp find v(vinp) at=2988n > /dev/null
 meas tran hvn find v(vinn) at=2988n > /dev/null
 meas tran hx find v(x) at=2988n > /dev/null
+meas tran biref find v(iref) at=2988n > /dev/null
+meas tran bvbp find v(vbp) at=2988n > /dev/null
+meas tran bvbpc find v(vbpc) at=2988n > /dev/null
+meas tran bvbnc find v(vbnc) at=2988n > /dev/null
+meas tran bvbn find v(vbn) at=2988n > /dev/null
+meas tran bvbcm find v(vbcm) at=2988n > /dev/null
 meas tran ttp find v(topp) at=2940n > /dev/null
 meas tran ttn find v(topn) at=2940n > /dev/null
 meas tran top find v(voutp) at=2940n > /dev/null
@@ -49,6 +56,12 @@ meas tran tx find v(x) at=2940n > /dev/null
 let out_mid = (tran1.hop + tran1.hon)/2
 let top_mid = (tran1.htp + tran1.htn)/2
 alterparam x_guess = $&tran1.hx
+alterparam iref_guess = $&tran1.biref
+alterparam vbp_guess = $&tran1.bvbp
+alterparam vbpc_guess = $&tran1.bvbpc
+alterparam vbnc_guess = $&tran1.bvbnc
+alterparam vbn_guess = $&tran1.bvbn
+alterparam vbcm_guess = $&tran1.bvbcm
 alterparam out_guess = $&out_mid
 alterparam top_guess = $&top_mid
 alterparam cmfb_guess = $&tran1.hcm
@@ -114,6 +127,12 @@ echo "pm_hold_deg = $&pm_hold_deg"
 let out_mid = (tran1.top + tran1.ton)/2
 let top_mid = (tran1.ttp + tran1.ttn)/2
 alterparam x_guess = $&tran1.tx
+alterparam iref_guess = $&tran1.biref
+alterparam vbp_guess = $&tran1.bvbp
+alterparam vbpc_guess = $&tran1.bvbpc
+alterparam vbnc_guess = $&tran1.bvbnc
+alterparam vbn_guess = $&tran1.bvbn
+alterparam vbcm_guess = $&tran1.bvbcm
 alterparam out_guess = $&out_mid
 alterparam top_guess = $&top_mid
 alterparam cmfb_guess = $&tran1.tcm

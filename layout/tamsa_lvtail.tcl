@@ -15,7 +15,7 @@ set sizes {
     M4   nfet_01v8          12    0.5   3   3   1
     M10  nfet_01v8          0.42  8     1   1   1
     Rc   res_high_po_0p35   0.35  5     1   1   1
-    Cc   cap_mim_m3_1       15.8  15.8  1   1   1
+    Cc   cap_mim_m3_1       18.7  18.7  1   1   1
 }
 set output build/layout/tamsa_lvtail.gds
 

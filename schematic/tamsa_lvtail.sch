@@ -84,13 +84,13 @@ C {devices/lab_pin.sym} 600 -30 0 1 {name=l29 lab=z}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l30 lab=comp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=vss}
 T {W=0.35 L=5: 5.9 kohm, puts the zero of Cc
-in the left half plane near 55 MHz} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+in the left half plane near 40 MHz} 540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=18.7 L=18.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l32 lab=comp}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l33 lab=y}
-T {15.8 x 15.8: 0.5 pF, splits the poles at y and z.
-Crossover 17 to 35 MHz. A larger Cc costs charge
-that M2 dumps into x when x steps at hold start} 840 45 0 0 0.2 0.2 {}
+T {18.7 x 18.7: 0.7 pF, splits the poles at y and z.
+Crossover 11 to 37 MHz, 58 deg or more drawn; 0.5 pF left
+41 deg in track at ff_cold. x then settles later in hold} 840 45 0 0 0.2 0.2 {}
 
 T {60 uA cascode sink on y} 600 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M4 L=0.5 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -186,13 +186,35 @@ and fs_hot, VICM 1.05 V, on the extracted cell:
 | attempt | track margin, ff_cold | hold margin, ff_cold | op error, fs_hot | result |
 |---|---|---|---|---|
 | Rc 5.9 to 11.8 kohm (zero at 27 MHz) | 33.3 deg | 76.4 deg | 5.5 mV | worse in track, reverted |
-| Cc 0.5 to 0.7 pF | 60.2 deg | not valid | 11.0 mV | hold .op falls into the tail's off state (x at 5 mV), reverted |
-| Cc 0.7 pF and M10 at L = 2 um | 60.6 deg | not valid | 10.9 mV | off state still found, M8 margin -4 mV at fs_hot, reverted |
+| Cc 0.5 to 0.7 pF | 60.2 deg | not valid | 11.0 mV | hold .op found a second solution (x at 5 mV), reverted |
+| Cc 0.7 pF and M10 at L = 2 um | 60.6 deg | not valid | 10.9 mV | same second solution, M8 margin -4 mV at fs_hot, reverted |
 
-The row stays on the pending list with 41.4 deg. The second stable state of the tail in a dc
-solution with the larger Cc is itself a finding: the quartered vbn density cut M10's pull-down
-current below what removes that state.
+**Operating point on the bias's off branch.** The second solution of the second and third attempts
+was no state of the tail: printed whole, it had vbn at 130.8 V, vbp at -0.2 V and the tail
+current at 0.4 nA, the bias's diode off and iref's current source driving its node far above the
+supply. The loop benches set only the held nodes (x, outputs, top plates, cmfb) from the
+transient before .op, so ngspice's gmin stepping could reach such a point. They now set the bias
+nodes (iref, vbp, vbpc, vbnc, vbn, vbcm) from the transient too. With that, Cc at 0.7 pF holds
+the tail loop at 59.3 deg (ff_cold, VICM 0.75 V), 58.5 deg (ff_cold, 1.05 V) and 61.7 deg
+(fs_hot, 1.05 V) on the extracted cell (signoff sim tailloop, one corner each), and Cc is
+0.7 pF now.
 
 **Tail settling at hold start on the extracted core.** The loop benches' operating points differ
-from the transient by 6.0 mV at fs_hot and VICM 1.05 V, against 5, because x is still settling
-40 ns after hold start. No fix is in the design yet.
+from the transient 40 ns into hold at fs_hot and VICM 1.05 V: 6.0 mV with Cc at 0.5 pF and
+10.95 mV with 0.7 pF, against 5. The output common mode and x are both off by that much, because
+x steps by 0.25 V between track and hold there and the tail's error amplifier, a pair in weak
+inversion, is linear over about 50 mV: y slews through the step for about 30 ns while the loop
+cuts M1 and M2 to 80 to 92 uA. The settle row, which judges the differential output, still
+holds there with Cc at 0.7 pF (0.0047 % at fs_hot, signoff sim settle). Three attempts, each on the extracted cell's netlist edited in the
+tailloop deck (ff_cold at VICM 0.75 V, fs_hot at 1.05 V) and the last one drawn:
+
+| attempt | track margin, ff_cold | op error, fs_hot | result |
+|---|---|---|---|
+| M9 at 20 uA (slew doubled), Cc 0.5 pF | 21.1 deg | 4.1 mV | crossover 78 MHz in track, unstable; reverted |
+| 1 pF from x to y, to carry the step to y | not reached | 31.8 mV (margin 36 deg at fs_hot) | worse, reverted |
+| degenerated amplifier: M9 split into two 5 uA halves with 20 kohm between the sources, Cc 0.25 pF, Rc 16 kohm; drawn with M5 and M6 in separate segments | 38.2 deg, and 100 MHz ringing through track | 8.2 mV (track) | reverted |
+
+The third attempt met every figure on the schematic (57.2 deg at ff_cold, 1.2 mV at fs_hot) and
+on an extracted netlist where the sources carried no diffusion, but the drawn pair puts about
+0.15 pF of junction and dummy capacitance on each source, which shorts the 10 kohm halves above
+about 100 MHz. The op rows stay on the pending list with 10.95 mV.
