@@ -1,5 +1,11 @@
 TAMSA common-mode loop in hold and in track, phase margin by double injection at the OTA outputs
 .include benches/hold_loop.inc
+* the bias nodes too, which each deck moves to the transient's values: with only the held nodes
+* set, .op at ff_cold once settled on a solution with the bias's diode off and iref's node far
+* above the supply. ota_ac leaves them out: there the ac analyses' own .op failed with them.
+.param iref_guess=0.7 vbp_guess=1.1 vbpc_guess=0.8 vbnc_guess=0.8 vbn_guess=0.6 vbcm_guess=0.6
+.nodeset v(iref)={iref_guess} v(vbp)={vbp_guess} v(vbpc)={vbpc_guess} v(vbnc)={vbnc_guess}
++ v(vbn)={vbn_guess} v(vbcm)={vbcm_guess}
 xtail vdd 0 xt vbn vbnc tamsa_lvtail
 .param vicm=0.9
 

@@ -21,11 +21,6 @@ rphi2 phi2_s phi2 200
 .param x_guess={0.8 + 0.83*(0.85 - vicm)} out_guess=0.85 top_guess=0.3 cmfb_guess=0.8
 .nodeset v(x)={x_guess} v(voutp)={out_guess} v(voutn)={out_guess}
 + v(topp)={top_guess} v(topn)={top_guess} v(cmfb)={cmfb_guess}
-* the bias nodes too: with only the held nodes set, .op at ff_cold once settled on a solution
-* with the bias's diode off and iref's node far above the supply
-.param iref_guess=0.7 vbp_guess=1.1 vbpc_guess=0.8 vbnc_guess=0.8 vbn_guess=0.6 vbcm_guess=0.6
-.nodeset v(iref)={iref_guess} v(vbp)={vbp_guess} v(vbpc)={vbpc_guess} v(vbnc)={vbnc_guess}
-+ v(vbn)={vbn_guess} v(vbcm)={vbcm_guess}
 
 vinp sinp 0 {vicm}
 vinn sinn 0 {vicm}

@@ -11,7 +11,6 @@ xtail vdd 0 xt vbn vbnc tamsa_lvtail
 .control
 set num_threads=1
 save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
-+ v(iref) v(vbp) v(vbpc) v(vbnc) v(vbn) v(vbcm)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
 tran 0.1n 2990n 0 0.5n uic
@@ -33,23 +32,11 @@ meas tran hin find v(xsn.in_high) at=2988n > /dev/null
 meas tran hvp find v(vinp) at=2988n > /dev/null
 meas tran hvn find v(vinn) at=2988n > /dev/null
 meas tran hx find v(x) at=2988n > /dev/null
-meas tran biref find v(iref) at=2988n > /dev/null
-meas tran bvbp find v(vbp) at=2988n > /dev/null
-meas tran bvbpc find v(vbpc) at=2988n > /dev/null
-meas tran bvbnc find v(vbnc) at=2988n > /dev/null
-meas tran bvbn find v(vbn) at=2988n > /dev/null
-meas tran bvbcm find v(vbcm) at=2988n > /dev/null
 
 * hold, .op started from the transient
 let out_mid = (tran1.hop + tran1.hon)/2
 let top_mid = (tran1.htp + tran1.htn)/2
 alterparam x_guess = $&tran1.hx
-alterparam iref_guess = $&tran1.biref
-alterparam vbp_guess = $&tran1.bvbp
-alterparam vbpc_guess = $&tran1.bvbpc
-alterparam vbnc_guess = $&tran1.bvbnc
-alterparam vbn_guess = $&tran1.bvbn
-alterparam vbcm_guess = $&tran1.bvbcm
 alterparam out_guess = $&out_mid
 alterparam top_guess = $&top_mid
 alterparam cmfb_guess = $&tran1.hcm

@@ -10,12 +10,14 @@ xdut vdd 0 x vbn vbnc tamsa_lvtail
 vx vdd x dc 0.6 ac 1
 
 * single transistor of M2's size, its gate found at vdd - x = 0.6 V
-xsingle xs gs vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=256 nf=32
+* on a supply of its own, so that the tail can be switched off while its gate is searched
+vdds vdds 0 {vdd}
+xsingle xs gs vdds vdds sky130_fd_pr__pfet_01v8_lvt L=0.6 W=256 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vxs vdd xs dc 0.6 ac 1
-vgs vdd gs dc 0.4
+vxs vdds xs dc 0.6 ac 1
+vgs vdds gs dc 0.4
 
 * copy of the amplifier's output device M5 at M5's terminal voltages, read for its vdsat,
 * so the headroom figures do not depend on device names inside the cell
@@ -34,12 +36,17 @@ op
 let i_ref = -i(vx)
 set i_ref_value = $&i_ref
 let v_supply = v(vdd)
+set v_supply_value = $&v_supply
 let v_end = v_supply - 0.5 + 1e-3
 set v_end_value = $&v_end
 
-* gate of the single transistor for the same current, coarse then fine: each point solves the
-* tail's high-gain loop again, which takes gmin stepping, so the sweeps are kept short
-dc vgs 0 $&v_supply 10e-3
+* gate of the single transistor for the same current, coarse then fine, with the tail and bias
+* off: on, each point solved the tail's high-gain loop again through gmin stepping. The coarse
+* sweep starts with the gate 0.3 V above vdd, where the single transistor carries less than any
+* tail that is on
+alter vdd dc = 0
+alter iref dc = 0
+dc vgs -0.3 $v_supply_value 10e-3
 let i_single = -i(vxs)
 meas dc vsg_coarse find v-sweep when i_single=$i_ref_value
 let fine_start = vsg_coarse - 12e-3
@@ -48,6 +55,8 @@ dc vgs $&fine_start $&fine_stop 0.5e-3
 let i_single = -i(vxs)
 meas dc vsg_single find v-sweep when i_single=$i_ref_value
 alter vgs dc = $&vsg_single
+alter vdd dc = $v_supply_value
+alter iref dc = 20u
 
 * headroom of the amplifier's output device M5
 foreach vdx 0.25 0.4

@@ -145,7 +145,7 @@ ff_cold, fs_hot) and both ends of the common-mode span.
        settling 0.315 %, SFDR 62.4 dB).
      - fatal
      - Every vbn device at a quarter of its first density, dense NMOS cascodes and a wider vbnc
-       triode device (folding node 0.1 V lower at fs_hot), VCMI 0.53 V from the window bench.
+       triode device (folding node 0.1 V lower at fs_hot), VCMI 0.54 V from the window bench.
      - window, own rows window_pair, window_tail, window_m9, window_m8 and window_top: @WINDOW@.
        function at fs_hot, VICM 1.05 V: @FUNC_FS@.
    * - C2
@@ -191,7 +191,7 @@ ff_cold, fs_hot) and both ends of the common-mode span.
      - The top plates dipped to -0.25 V at hold start.
      - moderate
      - Cause found: the input switch's gate falls by vdd + VICM while the top plate floats and
-       couples into the bottom plate. VCMI at 0.53 V keeps the dip above -0.1 V.
+       couples into the bottom plate. VCMI at 0.54 V keeps the dip above -0.1 V.
      - window_top: @TOP@.
    * - C9
      - Tests of the measurement code missed planted slips.
@@ -226,12 +226,12 @@ ff_cold, fs_hot) and both ends of the common-mode span.
      - serious
      - As C1: room made first, then VCMI set from the window bench's margins.
      - The window allows VCMI from about 0.52 to 0.55 V (M9 at fs_hot and the tail's compliance
-       at ss_cold bound it); @WINDOW@ at 0.53 V.
+       at ss_cold bound it); @WINDOW@ at 0.54 V.
    * - A2
      - M8 had VSD - VDSsat of -0.07 V at fs_hot whatever VCMI was.
      - moderate
-     - M1 and M2 at L = 0.5 um, so abs(VGS) of M2 rises to 0.21 V at fs_hot; mirror at
-       W = 12, L = 0.5 um.
+     - M1 and M2 at L = 0.6 um, so abs(VGS) of M2 rises to 0.26 V at fs_hot; mirror at
+       W = 12, L = 0.5 um in four fingers as drawn.
      - window_m8: @M8@.
    * - A3
      - A stress figure over every pair of terminals reads 2.94 V in every bootstrap.
@@ -240,3 +240,43 @@ ff_cold, fs_hot) and both ends of the common-mode span.
        inverted; junction reverse bias apart, against 5.5 V, the class of the kit's diode models
        for these junctions (the kit states no rating).
      - stress at ff_cold, VICM 1.05 V: @STRESS_FF@.
+
+Review of the drawn core
+------------------------
+
+Cases found when the drawn cells replaced their schematics. Figures from one-corner runs of
+``signoff sim signoff/tamsa.toml tailloop`` on the extracted cells unless the CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run and result
+   * - D1
+     - With the drawn tail (about 65 fF of wiring on z against a 10 fF estimate) the tail loop had
+       41.4 deg in track at ff_cold, crossover 46 MHz.
+     - serious
+     - Cc from 0.5 to 0.7 pF.
+     - tailloop: 59.3 deg at ff_cold (VICM 0.75 V), 58.5 deg at ff_cold (1.05 V), 61.7 deg at
+       fs_hot (1.05 V); CI run, pm_tail: @PMTAIL@.
+   * - D2
+     - The loop benches' .op could settle on a solution with the bias's diode off and iref's node
+       at 130.8 V, which looked like a second stable state of the tail.
+     - serious
+     - The loop benches set the bias nodes (iref, vbp, vbpc, vbnc, vbn, vbcm) from the transient
+       before .op, as they set the held nodes.
+     - tailloop at ff_cold with Cc 0.7 pF: x 1.146 V in the hold .op against 1.144 V in the
+       transient; CI run, op rows at every other corner: @OPOTHER@.
+   * - D3
+     - x and the output common mode still settle 40 ns into hold at fs_hot and VICM 1.05 V, where
+       x steps by 0.25 V and the weakly inverted error amplifier slews y through it.
+     - moderate
+     - None yet: three attempts (M9 at 20 uA, a capacitor from x to y, a degenerated amplifier)
+       recorded in doc/failures.md each lost the track margin or settled worse. The differential
+       settling holds.
+     - CI run: op_dmloop, op_cmloop and op_tailloop @OPFS@ at fs_hot, VICM 1.05 V (pending);
+       settle @SETTLE@ at worst.

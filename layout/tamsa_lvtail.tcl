@@ -4,10 +4,10 @@
 # sizes as in schematic/tamsa_lvtail.sch: name model W L nf, fingers drawn, fingers per unit.
 # M7 and M8 are drawn as two units each, so that they can share a common centroid.
 set sizes {
-    M1   pfet_01v8_lvt      128   0.5   16  16  2
-    M2   pfet_01v8_lvt      256   0.5   32  32  2
-    M7   pfet_01v8_lvt      12    0.5   2   4   2
-    M8   pfet_01v8_lvt      12    0.5   2   4   2
+    M1   pfet_01v8_lvt      128   0.6   16  16  2
+    M2   pfet_01v8_lvt      256   0.6   32  32  2
+    M7   pfet_01v8_lvt      12    0.5   4   4   2
+    M8   pfet_01v8_lvt      12    0.5   4   4   2
     M5   nfet_01v8_lvt      160   0.5   16  16  2
     M6   nfet_01v8_lvt      160   0.5   16  16  2
     M9   nfet_01v8          8     1     2   2   1

@@ -13,38 +13,38 @@ C {devices/ipin.sym} -400 -470 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=vbnc}
 
 T {mirror load} 0 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.5 W=12 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=m}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {W=12 L=0.5 nf=2: M2's length, and wide enough that
-VDSsat stays 50 mV under |VGS(M2)| at fs_hot (0.18 V);
+T {W=12 L=0.5 nf=4: four 3 um fingers as drawn, so
+VDSsat stays 50 mV under |VGS(M2)| at fs_hot (0.26 V);
 at L=0.35 the diode fell to 33 mV and the mirror failed} -60 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.5 W=12 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=m}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=z}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
-T {W=12 L=0.5 nf=2: matches M7} 240 -255 0 0 0.2 0.2 {}
+T {W=12 L=0.5 nf=4: matches M7} 240 -255 0 0 0.2 0.2 {}
 
 T {reference and output} 600 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.5 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.6 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=z}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=y}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vdd}
-T {W=128 L=0.5 nf=16: sixteen fingers of the M2 unit,
+T {W=128 L=0.6 nf=16: sixteen fingers of the M2 unit,
 60 uA, 1:2 to M2. At 1:6 the path through M2 and x
 gave 26 deg in hold, where the pair's gates float} 540 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M2 L=0.5 W=256 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M2 L=0.6 W=256 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=z}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l15 lab=x}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l16 lab=vdd}
-T {W=256 L=0.5 nf=32: 120 uA at |VGS| 0.46 V (0.68 V
-at ss_cold, 0.21 V at fs_hot); at L=0.35 it fell to
-0.06 V at fs_hot and left the mirror no room} 840 -255 0 0 0.2 0.2 {}
+T {W=256 L=0.6 nf=32: 120 uA at |VGS| 0.72 V at ss_cold
+and 0.26 V at fs_hot (vdd - x = 0.4 V); at L=0.5 the drawn
+M8 kept only 47 mV of VDS - VDSsat at fs_hot} 840 -255 0 0 0.2 0.2 {}
 
 T {error amplifier} 0 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}

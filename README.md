@@ -27,44 +27,26 @@ switches, and the held differential output equals the sampled differential input
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads, no layout
-extracted), made by the run `make signoff` (`signoff run signoff/tamsa.toml`), which runs every
-bench at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_cold (1.9 V,
--40 C). The worst column names the corner, and VICM where the row runs at 0.75 and 1.05 V. Offset
-and common-mode shift are over 40 fixed-seed mismatch samples. No figure is from the model yet.
+Two runs give the figures below, each row's worst over its corners (tt 1.8 V 27 C, ss_cold
+1.7 V -40 C, ss_hot 1.7 V 85 C, ff_cold 1.9 V -40 C, fs_hot 1.7 V 85 C with fs models) and, where
+the row runs there, over VICM 0.75 and 1.05 V. Offset and common-mode shift are over 40
+fixed-seed mismatch samples at tt (common-mode shift at ss_cold too).
 
-| row | limit | tt | worst | view |
-|---|---|---|---|---|
-| held sample error (function) | at most 5 mV | 0.184 mV | 0.218 mV, ss_hot | schematic |
-| offset sigma, held, input-referred | at most 2.5 mV | 1.89 mV | tt only | schematic |
-| common-mode shift, +-150 mV | at most 1 mV | 0.087 mV | tt (ss_cold 0.017 mV) | schematic |
-| settling error at 40 ns | at most 0.1 % | 0.00064 % | 0.0025 %, ss_hot, 0.75 V | schematic |
-| OTA hold-loop phase margin | at least 55 deg | 78.1 deg | 77.2 deg, ss_cold, 1.05 V | schematic |
-| common-mode loop phase margin, hold and track | at least 55 deg | 79.9 deg | 74.7 deg, ss_cold, track | schematic |
-| tail loop phase margin, hold and track | at least 45 deg | 83.7 deg | 83.5 deg, ff_cold, 1.05 V | schematic |
-| tail Rout ratio, 0.25 to 0.6 V | at least 10 | 229 | 102, ss_cold | schematic |
-| tail current flatness, 0.25 to 0.6 V | at most 2 % | 0.065 % | 0.128 %, ss_cold | schematic |
-| bootstrap start-up | at most 3 cycles | 2 | 2, every corner | schematic |
-| start-up to valid samples | at most 20 cycles | 2 | 2, every corner | schematic |
-| SFDR, 31/64 fs full scale | at least 64 dB | 97.5 dB | 88.4 dB, ss_hot | schematic |
-| power at 10 MS/s | at most 2 mW | 0.768 mW | tt only | schematic |
-| model against transistors | at most 1 mV | not built | | model |
-| noise, stretch | at most 150 uVrms | 194.5 uVrms | 207.3 uVrms, ss_hot | schematic, missed |
-| offset sigma, stretch | at most 1.5 mV | 1.89 mV | tt only | schematic, missed |
+- schematic: `signoff sim signoff/tamsa.toml function settle offset cmshift dmloop cmloop
+  tailloop startup sfdr power noise tail sampler_ron cmfb_ron ota_ac window stress --schematic`,
+  with `signoff sim signoff/tamsa_lvtail.toml tail --schematic` and
+  `signoff sim signoff/tamsa_ota.toml ota_ac --schematic`: every block from its xschem netlist
+  with estimated wire loads.
+- extracted core: the CI run (`.ci/run`, `signoff run` of each configuration in `signoff/`):
+  tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance only), the sampler, CMFB
+  and bias from their schematics with estimated wire loads.
 
-The project's own rows guard the design choices of the first cut.
+No figure is from the model yet. Noise is an estimate from .noise. "not run" marks a row that the
+run does not include: the model's row has no bench yet, and the drawn cells' configurations run
+only their own rows.
 
-| row | limit | tt | worst | view |
-|---|---|---|---|---|
-| tail current over x from 0.5 V to vdd - 0.25 V | at most 2 % | 0.278 % | 0.377 %, ff_cold | schematic |
-| error amplifier VDS - VDSsat at vdd - x = 0.25 V | at least 0.05 V | 0.390 V | 0.232 V, ss_cold | schematic |
-| loop-bench operating point against the transient | at most 5 mV | 0.25 mV | 0.71 mV, ss_hot, 1.05 V | schematic |
-| input switch on-resistance, 0.5 to 1.3 V | at most 40 ohm | 24.0 ohm | 32.5 ohm, ss_hot | schematic |
-| flip switch on-resistance, 0.55 to 1.35 V | at most 200 ohm | 73.0 ohm | 100.0 ohm, ss_hot | schematic |
-| output reset switch on-resistance | at most 1500 ohm | 526 ohm | 1126 ohm, ss_cold | schematic |
-| CMFB switch on-resistance | at most 15 kohm | 4.54 kohm | 11.3 kohm, ss_cold | schematic |
-| OTA dc gain | at least 60 dB | 70.3 dB | 69.0 dB, ss_hot | schematic |
-| OTA phase margin, block bench | at least 55 deg | 81.7 deg | 81.2 deg, ss_cold | schematic |
+<!-- results: begin -->
+<!-- results: end -->
 
 One simulated clock cycle of the whole circuit takes about 0.68 s of CPU at tt: the sfdr bench
 (84 cycles, one ngspice thread) took 57 s of user time in `signoff sim signoff/tamsa.toml sfdr
@@ -103,7 +85,7 @@ signed off; SIGNOFF OPEN means that every failing item is on the pending list
 
 outp of the OTA is on the side of the inp device and falls as inp rises. The bench drives phi1
 (high 0 to 46 ns), phi1e (high 0 to 45 ns) and phi2 (high 48 to 98 ns) of a 100 ns period with
-0.3 ns edges through 200 ohm, feeds vocm (0.85 V) and vcmi (0.53 V, `benches/levels.inc`) through 100 ohm, pushes
+0.3 ns edges through 200 ohm, feeds vocm (0.85 V) and vcmi (0.54 V, `benches/levels.inc`) through 100 ohm, pushes
 20 uA into iref, and loads each output with 1 pF. Every leaf buffers its own phases.
 
 Each internal net of a schematic leaf (sampler, CMFB, bias) carries an estimated wire load, a

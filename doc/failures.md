@@ -94,7 +94,8 @@ W = 48 um), which brought the sinks' and M9's VDSsat from 0.24 and 0.21 V to abo
 fs_hot; the NMOS cascodes became dense (W = 16 um) and the vbnc triode device wider (1.4 um), which
 lowered the folding node by 0.1 V there. VCMI was then set to 0.53 V from the window bench at all
 five corners. The bounds that remain are M9 at fs_hot and VICM 1.05 V and the tail's compliance
-at ss_cold and VICM 0.75 V, which allow VCMI from about 0.52 to 0.55 V.
+at ss_cold and VICM 0.75 V, which allowed VCMI from about 0.52 to 0.55 V; VCMI is 0.54 V since
+the mirror's margin was mended on the drawn tail (below).
 
 **Starved vbpc branch.** The N cascode in the vbpc branch had 36 mV of VDS at ss_cold, because
 vbpc sits only about 0.2 V above ground there. The cascode was removed, and the branch's N unit
@@ -117,8 +118,8 @@ the schematic.
 **Top plates below ground before hold.** The top plates dipped to -0.12 V at ff_cold with VICM at
 1.05 V. The cause is the input switch's gate, which falls by vdd + VICM while the top plate
 already floats and couples into the bottom plate; both plates move down together and return when
-the flip switch closes, so the sampled charge is kept. VCMI at 0.53 V keeps the lowest top plate
-at -0.01 V or higher at every corner (window bench).
+the flip switch closes, so the sampled charge is kept. VCMI at 0.53 V kept the lowest top plate
+at -0.01 V or higher at every corner (window bench), and 0.54 V keeps it higher still.
 
 ## Benches
 
@@ -217,4 +218,31 @@ tailloop deck (ff_cold at VICM 0.75 V, fs_hot at 1.05 V) and the last one drawn:
 The third attempt met every figure on the schematic (57.2 deg at ff_cold, 1.2 mV at fs_hot) and
 on an extracted netlist where the sources carried no diffusion, but the drawn pair puts about
 0.15 pF of junction and dummy capacitance on each source, which shorts the 10 kohm halves above
-about 100 MHz. The op rows stay on the pending list with 10.95 mV.
+about 100 MHz. The op rows stay on the pending list; with M1 and M2 at 0.6 um (below) the figure is
+11.9 mV.
+
+**Mirror margin on the drawn tail.** With the tail drawn, M8 kept 47 mV of VDS - VDSsat at fs_hot
+and VICM 1.05 V (rows saturation and window_m8 missed in the CI run), 6 mV less than on the
+schematic: the layout draws M7 and M8 as four 3 um fingers where the schematic had two of 6 um.
+The schematic now has nf = 4 as drawn, and M1 and M2 are 0.6 um long, which raises abs(VGS) of M2,
+the room of M8, from 0.21 to 0.26 V at fs_hot. The longer devices cost M9 about 6 mV of its
+margin, so VCMI went from 0.53 to 0.54 V. On the extracted cells (signoff sim window at fs_hot
+and ss_cold): M8 0.030 V over its 50 mV, M9 0.005 V over its 50 mV, the tail's compliance
+0.011 V; M1 and M2 at 0.55 um left M8 only 0.006 V. The tail loop keeps 54.9 deg at ff_cold.
+
+## Benches, drawn core
+
+**Tail bench slow on the extracted tail.** The gate search of the single transistor solved the
+tail's loop again at each of its 230 points, five minutes a corner on the extracted tail. The
+single transistor now has a supply of its own, and the tail and bias are switched off during the
+search: 16 s at fs_hot, same figures (signoff sim signoff/tamsa_lvtail.toml tail).
+
+**Gate search out of range under a broken tail.** With the planted fault (amplifier inputs
+swapped), the tail gave 5.5 uA at fs_hot, which the single transistor exceeds with its gate at
+vdd, so the search found nothing and the run gave no value, which signoff does not count as a
+caught fault. The search starts with the gate 0.3 V above vdd.
+
+**ota_ac's .op with the bias nodes set.** Setting the bias nodes from the transient, as the other
+loop benches do, made the ac analyses' own .op fail at ff_cold (gain 21 dB from a transient
+fallback). ota_ac leaves them out; the hold .op and both ac analyses then converge
+(67.1 dB, 76.6 deg).
