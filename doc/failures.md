@@ -246,3 +246,13 @@ caught fault. The search starts with the gate 0.3 V above vdd.
 loop benches do, made the ac analyses' own .op fail at ff_cold (gain 21 dB from a transient
 fallback). ota_ac leaves them out; the hold .op and both ac analyses then converge
 (67.1 dB, 76.6 deg).
+
+**ota_ac's .op on the bias's off state at ss_cold.** In the CI run of `signoff/tamsa_ota.toml`, the
+hold .op and both ac analyses of ota_ac at ss_cold fell back to ngspice's transient operating point
+and stopped with iref at 217 V, vbnc at 0 and x at 0.12 V (gain 14 dB, no crossover): the ideal
+20 uA source lifts iref without bound while the bias is off, and the start-up device M19, whose
+gate is iref, then sits outside the models' range. A real reference can't lift iref above the
+supply; a diode from iref to vdd in `benches/hold_loop.inc` stands for that limit. ota_ac then
+converges by gmin stepping at all five corners (pm_ota 76.6 to 77.1 deg, gain 65.1 to 68.4 dB,
+`signoff sim signoff/tamsa_ota.toml ota_ac --samples 0`), and dmloop's figures at fs_hot and
+ss_cold (VICM 1.05 V) are unchanged.
