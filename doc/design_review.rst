@@ -102,8 +102,8 @@ corner is named. Runs are ``signoff sim signoff/tamsa.toml BENCH --corner CORNER
      - serious
      - tamsa_ota and tamsa_lvtail are drawn in Magic (layout/), and signoff/tamsa.toml gives both
        their layouts, so every whole-circuit bench simulates them extracted.
-     - CI run ``signoff run signoff/tamsa.toml``: offset sigma @OFFSET@ over 40 samples at tt,
-       common-mode shift @CMSHIFT@ on the worst sample, settling @SETTLE@ at worst, all on the
+     - CI run ``signoff run signoff/tamsa.toml``: offset sigma 1.96 mV over 40 samples at tt,
+       common-mode shift 0.458 mV (ss_cold, sample 28) on the worst sample, settling 0.0093 % (ss_hot, 1.05 V) at worst, all on the
        extracted core.
    * - S3
      - With the clocks running through the supply ramp the bootstraps charge before the count
@@ -146,15 +146,15 @@ ff_cold, fs_hot) and both ends of the common-mode span.
      - fatal
      - Every vbn device at a quarter of its first density, dense NMOS cascodes and a wider vbnc
        triode device (folding node 0.1 V lower at fs_hot), VCMI 0.54 V from the window bench.
-     - window, own rows window_pair, window_tail, window_m9, window_m8 and window_top: @WINDOW@.
-       function at fs_hot, VICM 1.05 V: @FUNC_FS@.
+     - window, own rows window_pair, window_tail, window_m9, window_m8 and window_top: every margin above zero at every corner and both ends of the span; the smallest are pair 0.122 V, M9 0.005 V and M8 0.030 V (fs_hot, 1.05 V), tail 0.011 V (ss_cold, 0.75 V) and top plate 0.083 V (ff_cold, 1.05 V).
+       function at fs_hot, VICM 1.05 V: 0.510 mV (8.68 mV before).
    * - C2
      - The settle figure never compared the held value with the sampled input.
      - serious
      - The settle post fails unless each long hold ends within 5 mV of the sampled input and the
        output has stepped; the error is taken against the output's own step.
      - make test: tests of a wrong final value (4 mV passes, 6 mV fails, both signs), a missing
-       step, no hold before, and unequal holds in both orders. settle: @SETTLE@ at worst.
+       step, no hold before, and unequal holds in both orders. settle: 0.0093 % (ss_hot, 1.05 V) at worst.
    * - C3
      - The vbpc branch's N cascode had -37 mV of VDS - VDSsat at tt and -126 mV at ss_cold.
      - serious
@@ -162,25 +162,26 @@ ff_cold, fs_hot) and both ends of the common-mode span.
        devices (bias M6, M14), the start-up device and diode-connected devices are listed as not
        meant to be saturated.
      - window, own row saturation (every other OTA, tail and bias device, VDS - VDSsat at least
-       50 mV in hold): @SAT@.
+       50 mV in hold): 0.055 V at worst (M9 of the tail, fs_hot, 1.05 V), 0.074 V or more elsewhere.
    * - C4
      - Bootstrap devices saw 2.01 to 2.18 V on every cycle.
      - serious
      - Top plate joined to the gate before the bottom plate lifts, bottom plate pulled down before
        the gate discharges (delayed phase, Mdrop, Mwait), lvt stack device.
-     - stress, own rows stress (at most 1.98 V) and stress_junction: @STRESS@.
+     - stress, own rows stress (at most 1.98 V) and stress_junction: 1.9625 V at worst (ff_cold, 0.75 V); junctions 3.04 V at worst (ff_cold, 1.05 V) against 5.5 V.
    * - C5
      - The tail's Rout ratio was taken at 1 Hz only, and the sign at the worst point only.
      - moderate
      - The tail bench prints the sign at every point and the ratio at 1, 3 and 10 MHz.
-     - tail, tt, extracted (signoff/tamsa_lvtail.toml): signs all positive; ratio @RATIO_F@ at
-       1, 3 and 10 MHz against @RATIO_DC@ at 1 Hz.
+     - tail, tt, extracted (signoff/tamsa_lvtail.toml): signs positive from 0.25 to 0.4 V and negative at
+       0.5 and 0.6 V, as at 0.6 V at every corner, which the row's magnitudes allow (R5);
+       ratio 12.6, 4.24 and 1.15 at 1, 3 and 10 MHz against 55.8 at 1 Hz.
    * - C6
      - x fell below the amplifier's specified range at hold start, and M9 had no headroom.
      - moderate
      - The tail's range row runs from x = 0.5 V, below the lowest x of the running circuit
-       (@XMIN@); M9 gets its headroom from VCMI and a wide, weakly inverted amplifier pair.
-     - tail_range @TAILRANGE@; window_m9 @M9@.
+       (0.545 V in the hold operating point at fs_hot, VICM 1.05 V, from the window bench; the undershoot at hold start was not measured in this run); M9 gets its headroom from VCMI and a wide, weakly inverted amplifier pair.
+     - tail_range 0.231 % at worst (ff_cold); window_m9 0.005 V at worst (fs_hot, 1.05 V).
    * - C7
      - No wire load on the nets between blocks in the top cell.
      - moderate
@@ -192,7 +193,7 @@ ff_cold, fs_hot) and both ends of the common-mode span.
      - moderate
      - Cause found: the input switch's gate falls by vdd + VICM while the top plate floats and
        couples into the bottom plate. VCMI at 0.54 V keeps the dip above -0.1 V.
-     - window_top: @TOP@.
+     - window_top: 0.083 V above the -0.1 V bound at worst (ff_cold, 1.05 V), so the lowest top plate is -0.017 V.
    * - C9
      - Tests of the measurement code missed planted slips.
      - moderate
@@ -205,7 +206,7 @@ ff_cold, fs_hot) and both ends of the common-mode span.
      - moderate
      - Every sizing note of the OTA, tail and bias rewritten to the present sizes; the tail bench
        prints y - x.
-     - tail, tt, extracted: y - x @YX@.
+     - tail, tt, extracted: y - x -2.4 mV at vdd - x = 0.25 V and -1.9 mV at 0.4 V; -4.5 mV at worst (fs_hot).
    * - C11
      - make test failed in a fresh clone.
      - moderate
@@ -226,20 +227,20 @@ ff_cold, fs_hot) and both ends of the common-mode span.
      - serious
      - As C1: room made first, then VCMI set from the window bench's margins.
      - The window allows VCMI from about 0.52 to 0.55 V (M9 at fs_hot and the tail's compliance
-       at ss_cold bound it); @WINDOW@ at 0.54 V.
+       at ss_cold bound it); every margin above zero at every corner and both ends of the span; the smallest are pair 0.122 V, M9 0.005 V and M8 0.030 V (fs_hot, 1.05 V), tail 0.011 V (ss_cold, 0.75 V) and top plate 0.083 V (ff_cold, 1.05 V) at 0.54 V.
    * - A2
      - M8 had VSD - VDSsat of -0.07 V at fs_hot whatever VCMI was.
      - moderate
      - M1 and M2 at L = 0.6 um, so abs(VGS) of M2 rises to 0.26 V at fs_hot; mirror at
        W = 12, L = 0.5 um in four fingers as drawn.
-     - window_m8: @M8@.
+     - window_m8: 0.030 V at worst (fs_hot, 1.05 V), 0.057 V at fs_hot and 0.75 V.
    * - A3
      - A stress figure over every pair of terminals reads 2.94 V in every bootstrap.
      - moderate
      - The figure is abs(VGS), abs(VGD), abs(VDS), and gate to bulk only while the channel is not
        inverted; junction reverse bias apart, against 5.5 V, the class of the kit's diode models
        for these junctions (the kit states no rating).
-     - stress at ff_cold, VICM 1.05 V: @STRESS_FF@.
+     - stress at ff_cold, VICM 1.05 V: 1.9625 V at both ends of the span; junctions 3.01 and 3.04 V.
 
 Review of the drawn core
 ------------------------
@@ -262,7 +263,7 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - serious
      - Cc from 0.5 to 0.7 pF.
      - tailloop: 59.3 deg at ff_cold (VICM 0.75 V), 58.5 deg at ff_cold (1.05 V), 61.7 deg at
-       fs_hot (1.05 V); CI run, pm_tail: @PMTAIL@.
+       fs_hot (1.05 V); CI run, pm_tail: 54.9 deg at worst (ff_cold, both ends; limit 45), 57.3 deg at fs_hot (1.05 V).
    * - D2
      - The loop benches' .op could settle on a solution with the bias's diode off and iref's node
        at 130.8 V, which looked like a second stable state of the tail.
@@ -270,13 +271,25 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - The loop benches set the bias nodes (iref, vbp, vbpc, vbnc, vbn, vbcm) from the transient
        before .op, as they set the held nodes.
      - tailloop at ff_cold with Cc 0.7 pF: x 1.146 V in the hold .op against 1.144 V in the
-       transient; CI run, op rows at every other corner: @OPOTHER@.
+       transient; CI run, op rows at every other corner: 1.0 to 4.8 mV at tt, ss_cold and
+       ff_cold (both ends) and at ss_hot and fs_hot (0.75 V); 10.0 mV at ss_hot, 1.05 V.
    * - D3
-     - x and the output common mode still settle 40 ns into hold at fs_hot and VICM 1.05 V, where
-       x steps by 0.25 V and the weakly inverted error amplifier slews y through it.
+     - x and the output common mode still settle 40 ns into hold at fs_hot and ss_hot and VICM
+       1.05 V, where x steps by 0.25 V and the weakly inverted error amplifier slews y through
+       it.
      - moderate
      - None yet: three attempts (M9 at 20 uA, a capacitor from x to y, a degenerated amplifier)
        recorded in doc/failures.md each lost the track margin or settled worse. The differential
        settling holds.
-     - CI run: op_dmloop, op_cmloop and op_tailloop @OPFS@ at fs_hot, VICM 1.05 V (pending);
-       settle @SETTLE@ at worst.
+     - CI run: op_dmloop, op_cmloop and op_tailloop 11.9 mV at fs_hot and 10.0 mV at ss_hot,
+       VICM 1.05 V (pending); settle 0.0093 % (ss_hot, 1.05 V) at worst.
+   * - D4
+     - ota_ac of signoff/tamsa_ota.toml at ss_cold stopped on the bias's off state (iref at
+       217 V, x at 0.12 V, gain 14 dB, no crossover), because the bench's ideal 20 uA source
+       lifts iref without bound.
+     - serious
+     - A diode from iref to vdd in the loop benches stands for the reference's compliance, which
+       can't exceed the supply; it carries nothing while the bias runs.
+     - ``signoff sim signoff/tamsa_ota.toml ota_ac --samples 0``: every .op by gmin stepping,
+       pm_ota 76.6 to 77.1 deg and gain 65.1 to 68.4 dB over the five corners; dmloop at fs_hot
+       and ss_cold (1.05 V) unchanged.

@@ -52,6 +52,19 @@ One simulated clock cycle of the whole circuit takes about 0.68 s of CPU at tt: 
 (84 cycles, one ngspice thread) took 57 s of user time in `signoff sim signoff/tamsa.toml sfdr
 --corner tt`.
 
+## Layout
+
+`layout/tamsa_ota.tcl` and `layout/tamsa_lvtail.tcl` place the kit's device generators in Magic
+and paint their wiring. The OTA's input pair is a two-dimensional common centroid of equal fingers
+with dummies in its own n-well on the tail node; the tail's M1 and M2 are unit fingers in a 1:2
+common centroid with dummies, and its error amplifier's pair and mirror are interdigitated. In the
+CI run both cells pass the kit's DRC (KLayout and Magic) and LVS through signoff; their areas there
+are 4515.5 um2 (tamsa_ota) and 4291.7 um2 (tamsa_lvtail). The pictures are drawn from the built GDS
+by `layout/png.py` (`make layout-png`):
+
+![tamsa_ota layout](doc/tamsa_ota_layout.png)
+![tamsa_lvtail layout](doc/tamsa_lvtail_layout.png)
+
 ## Use
 
 The project needs xschem, ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`,
@@ -118,5 +131,7 @@ Every whole-circuit bench starts from zero through a 20 ns supply ramp. A held s
 differential output 40 ns after phi2 crosses vdd/2. The loop benches hold
 each charge-held node (top plates, cmfb, boost capacitors) through a bench-only 10 Mohm path from a
 source that keeps the node's charge as a transient left it, and print their operating point
-beside the transient's (op_err_mv). ngspice has no periodic noise analysis, so the noise figure is
+beside the transient's (op_err_mv). A diode from iref to vdd in these benches stands for the
+reference's compliance, which can't exceed the supply, so that .op can't stop on the bias's off
+state with iref far above vdd. ngspice has no periodic noise analysis, so the noise figure is
 an estimate from .noise.
