@@ -74,6 +74,8 @@ alter vphi2 dc = $vddv
 alter @vphi1[pulse] = [ 0 0 0 0.3n 0.3n 45.7n 100n ]
 alter @vphi1e[pulse] = [ 0 0 0 0.3n 0.3n 44.7n 100n ]
 alter @vphi2[pulse] = [ $vddv $vddv 48n 0.3n 0.3n 49.7n 100n ]
+* ngspice's transient fallback for .op takes each source at t = 0, where vsup's ramp starts at 0 V
+alter @vsup[pwl] = [ 0 $vddv 20n $vddv ]
 op
 let op_x = v(x)
 let op_ocm = (v(voutp) + v(voutn))/2

@@ -37,7 +37,7 @@ let i_ref = -i(vx)
 set i_ref_value = $&i_ref
 let v_supply = v(vdd)
 set v_supply_value = $&v_supply
-let v_end = v_supply - 0.5 + 1e-3
+let v_end = v_supply - 0.45 + 1e-3
 set v_end_value = $&v_end
 
 * gate of the single transistor for the same current, coarse then fine, with the tail and bias
@@ -96,7 +96,7 @@ ac lin 1 10meg 10meg
 let ratio = abs(1/i(vx))/abs(1/i(vxs))
 echo "rout_ratio_10mhz = $&ratio"
 
-* current from x = 0.5 V up to vdd - 0.25 V
+* current from x = 0.45 V up to vdd - 0.25 V
 alter vx dc = 0.6
 dc vx 0.25 $v_end_value 0.01
 let x_v = v(x)

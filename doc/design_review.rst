@@ -91,11 +91,13 @@ corner is named. Runs are ``signoff sim signoff/tamsa.toml BENCH --corner CORNER
      - x in the running circuit falls to about 0.55 V at VICM 1.05 V, below the input range of an
        error amplifier sized for x near vdd, and the tail bench never goes there.
      - serious
-     - The amplifier's input range is specified from x = 0.5 V to vdd - 0.25 V at every corner,
+     - The amplifier's input range is specified from x = 0.45 V to vdd - 0.25 V at every corner,
        and the tail bench sweeps that range (idev_range_pct).
-     - tail, every corner: current within 0.278 % over x from 0.5 V to vdd - 0.25 V at tt,
-       0.377 % at ff_cold (row tail_range). In the circuit x is lowest at VICM 1.05 V in hold:
-       0.636 V at tt and 0.627 V at ss_hot (dmloop).
+     - tail, every corner, extracted tail (``signoff sim signoff/tamsa.toml tail --samples 0``):
+       current within 0.208 % over x from 0.45 V to vdd - 0.25 V at tt, 0.278 % at worst
+       (ff_cold; row tail_range). In the circuit x is lowest at VICM 1.05 V: 0.545 V in the hold
+       operating point at fs_hot (window), and 0.460 V for about 2 ns as phi2 falls at the end of
+       a hold (settle's transient at fs_hot, 1.05 V).
    * - S2
      - The offset, common-mode and settling rows must hold on the extracted core, but the
        whole-circuit benches instantiate schematics.
@@ -179,9 +181,13 @@ ff_cold, fs_hot) and both ends of the common-mode span.
    * - C6
      - x fell below the amplifier's specified range at hold start, and M9 had no headroom.
      - moderate
-     - The tail's range row runs from x = 0.5 V, below the lowest x of the running circuit
-       (0.545 V in the hold operating point at fs_hot, VICM 1.05 V, from the window bench; the undershoot at hold start was not measured in this run); M9 gets its headroom from VCMI and a wide, weakly inverted amplifier pair.
-     - tail_range 0.231 % at worst (ff_cold); window_m9 0.005 V at worst (fs_hot, 1.05 V).
+     - The tail's range row runs from x = 0.45 V, below the lowest x of the running circuit:
+       0.545 V in the hold operating point at fs_hot, VICM 1.05 V (window), 0.567 V at hold start
+       and 0.460 V for about 2 ns as phi2 falls at the end of a hold (settle's transient at fs_hot,
+       VICM 1.05 V, x printed from a copy of the deck). M9 gets its headroom from VCMI and a wide,
+       weakly inverted amplifier pair.
+     - tail_range 0.278 % at worst (ff_cold, extracted tail, x from 0.45 V); window_m9 0.005 V at
+       worst (fs_hot, 1.05 V).
    * - C7
      - No wire load on the nets between blocks in the top cell.
      - moderate
@@ -285,11 +291,12 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        VICM 1.05 V (pending); settle 0.0093 % (ss_hot, 1.05 V) at worst.
    * - D4
      - ota_ac of signoff/tamsa_ota.toml at ss_cold stopped on the bias's off state (iref at
-       217 V, x at 0.12 V, gain 14 dB, no crossover), because the bench's ideal 20 uA source
-       lifts iref without bound.
+       217 V, x at 0.12 V, gain 14 dB, no crossover); on the schematic so did ota_ac at ss_cold
+       and dmloop at ss_cold, VICM 0.75 V (op_err 1202 mV), with vdd at 0 V.
      - serious
      - A diode from iref to vdd in the loop benches stands for the reference's compliance, which
-       can't exceed the supply; it carries nothing while the bias runs.
-     - ``signoff sim signoff/tamsa_ota.toml ota_ac --samples 0``: every .op by gmin stepping,
-       pm_ota 76.6 to 77.1 deg and gain 65.1 to 68.4 dB over the five corners; dmloop at fs_hot
-       and ss_cold (1.05 V) unchanged.
+       can't exceed the supply; and every loop bench sets vsup to its full value from t = 0 before
+       .op, because ngspice's transient fallback takes each source at t = 0, where the ramp
+       starts at 0 V.
+     - ``signoff sim signoff/tamsa.toml ota_ac dmloop --schematic --corner ss_cold --at
+       vicm=0.75``: 68.5 dB, 78.8 deg, op_err 0.99 mV; the CI run gives every corner.

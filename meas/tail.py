@@ -8,7 +8,7 @@ DC_FILE = "tail_dc.txt"
 ROUT_POINTS = (0.25, 0.3, 0.4, 0.5, 0.6)
 REFERENCE_VDX = 0.6
 LOWEST_VDX = 0.25
-LOWEST_X = 0.5
+LOWEST_X = 0.45
 # half of the 10 mV sweep step
 TOLERANCE = 4e-3
 

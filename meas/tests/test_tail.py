@@ -14,9 +14,9 @@ def write_rout(folder, rows, header="vdx rout_tail_ohm rout_single_ohm"):
 
 
 def write_dc(folder, vdd, current, header=" x_v             i_tail_a"):
-    # x from vdd - 0.25 V down to 0.5 V in 10 mV steps, as the deck sweeps it
+    # x from vdd - 0.25 V down to 0.45 V in 10 mV steps, as the deck sweeps it
     lines = [header]
-    steps = round((vdd - 0.75) / 0.01)
+    steps = round((vdd - 0.7) / 0.01)
     for k in range(steps + 1):
         x = vdd - 0.25 - 0.01 * k
         lines.append(f" {x:.8e}  {current(x):.8e}")
@@ -89,7 +89,7 @@ def test_sign_follows_the_smallest_point(tmp_path):
 
 @pytest.mark.parametrize("vdd", [1.7, 1.8, 1.9])
 def test_deviation_from_a_known_slope(tmp_path, vdd):
-    # 2 %/V about vdd - x = 0.6 V: 0.35 V up to the rail, vdd - 1.1 V down to x = 0.5 V
+    # 2 %/V about vdd - x = 0.6 V: 0.35 V up to the rail, vdd - 1.05 V down to x = 0.45 V
     def sloped(x):
         return 120e-6 * (1.0 + 0.02 * (x - (vdd - 0.6)))
 
@@ -98,7 +98,7 @@ def test_deviation_from_a_known_slope(tmp_path, vdd):
     code, figures, _ = run(tmp_path, vdd=str(vdd))
     assert code == 0
     assert figures["idev_pct"] == pytest.approx(0.7, rel=1e-3)
-    assert figures["idev_range_pct"] == pytest.approx(2.0 * (vdd - 1.1), rel=1e-3)
+    assert figures["idev_range_pct"] == pytest.approx(2.0 * (vdd - 1.05), rel=1e-3)
 
 
 def test_deviation_peak_inside_the_range(tmp_path):
