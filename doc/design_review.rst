@@ -300,3 +300,15 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        starts at 0 V.
      - ``signoff sim signoff/tamsa.toml ota_ac dmloop --schematic --corner ss_cold --at
        vicm=0.75``: 68.5 dB, 78.8 deg, op_err 0.99 mV; the CI run gives every corner.
+   * - D5
+     - At the crossing sf_cold_1v7 (sf, 1.7 V, -40 C), x sits 0.30 V below vdd in hold at VICM
+       0.75 V, under the tail's 0.35 V, and the tail's amplifier device M5 leaves saturation at
+       vdd - x = 0.25 V.
+     - serious
+     - None yet: no fixed VCMI serves both sf_cold and fs_hot; a VCMI that follows the pair's
+       abs(VGS), or a tail amplifier with room at both ends, is needed. Listed in signoff/pending
+       (crossings).
+     - make crossings: tail_rout 2.85 x, tail_headroom -0.003 V at sf_cold_1v7; window there
+       (``signoff sim crossings/tamsa_crossings.toml window --corner sf_cold_1v7``): window_tail
+       -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV.
+

@@ -266,3 +266,16 @@ is unchanged at 11.93 mV.
 lowest x of the hold operating point being 0.545 V (fs_hot, VICM 1.05 V). x printed over the settle
 bench's transient there falls to 0.460 V for about 2 ns as phi2 falls at the end of each hold. The
 range now starts at 0.45 V; tail_range is 0.278 % at worst (ff_cold) on the extracted tail.
+
+## Crossings
+
+**Tail amplifier out of room at sf, 1.7 V, -40 C.** `make crossings` found the tail's M5 out of
+saturation at vdd - x = 0.25 V at sf_cold_1v7: abs(VGS) of M2 is 0.76 V with the slow PMOS cold,
+so z sits at 0.92 V, while the fast NMOS pair's common source sits at 0.89 V (tail_headroom
+-0.003 V, tail_rout 2.85 x). The window bench at that crossing (`signoff sim
+crossings/tamsa_crossings.toml window --corner sf_cold_1v7 --samples 0`) puts vdd - x at 0.30 V in
+hold at VICM 0.75 V (window_tail -0.049 V, M5 at 0.038 V of VDS - VDSsat); function still holds
+its samples to 0.18 mV there. The window that the five corners left for VCMI was bounded by the
+tail's compliance at ss_cold and M9 at fs_hot (0.011 V and 0.005 V of margin): sf_cold needs x
+about 0.05 V lower, which M9 at fs_hot can't give. Not mended: a VCMI that follows the pair's
+abs(VGS), or a tail amplifier with room at both ends of x, is a change of the plan's fixed VCMI.
