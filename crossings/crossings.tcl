@@ -148,7 +148,10 @@ puts $out "Each block's shortest bench is run once at the crossings of supply (1
 temperature (-40 to 85 C), process and passives that no CI corner covers. The crossing corners\
 are kept in `crossings/tamsa_crossings.toml`, which includes `signoff/tamsa.toml` with its\
 benches and rows and lies outside `signoff/`, so CI does not run it. A verdict is the one that\
-signoff printed for the row at that corner."
+signoff printed for the row at that corner. The view is signoff's name for the netlist, which is\
+\"schematic\" whenever a block comes from its schematic: tamsa_ota and tamsa_lvtail are simulated\
+as extracted, since `signoff/tamsa.toml` gives their layouts, and the other blocks from their\
+schematics."
 puts $out ""
 puts $out "| corner | process | vdd | temp | passives |"
 puts $out "|---|---|---|---|---|"
