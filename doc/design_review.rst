@@ -239,7 +239,7 @@ schematic run, at every corner.
    * - A2
      - M8 had VSD - VDSsat of -0.07 V at fs_hot whatever VCMI was.
      - moderate
-     - M1 and M2 at L = 0.6 um, so abs(VGS) of M2 rises to 0.26 V at fs_hot; mirror at
+     - M1 and M2 at L = 0.6 um, so abs(VGS) of M2 rises to 0.25 V at fs_hot; mirror at
        W = 12, L = 0.5 um in four fingers as drawn.
      - window_m8: 0.030 V at worst (fs_hot, 1.05 V), 0.057 V at fs_hot and 0.75 V.
    * - A3

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {low-voltage tail source (You, Embabi, Duque-Carrillo, Sanchez-Sinencio, "An Improved Tail Current Source for Low Voltage Applications", Sec. II), turned over for a PMOS pair} -400 -720 0 0 0.3 0.3 {}
-T {the amplifier holds y at x, so M1 and M2 see the same VDS and M2 copies M1's fixed 60 uA twice} -400 -680 0 0 0.25 0.25 {}
+T {the amplifier holds y at x, so M1 and M2 see the same VDS and M2 copies M1's fixed current twice (56 and 112 uA at tt)} -400 -680 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -530 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=x}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=m}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {W=12 L=0.5 nf=4: four 3 um fingers as drawn, so
-VDSsat stays 50 mV under |VGS(M2)| at fs_hot (0.26 V);
+VDSsat stays 50 mV under |VGS(M2)| at fs_hot (0.25 V);
 at L=0.35 the diode fell to 33 mV and the mirror failed} -60 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.5 W=12 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
@@ -35,15 +35,15 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=z}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=y}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vdd}
 T {W=128 L=0.6 nf=16: sixteen fingers of the M2 unit,
-60 uA, 1:2 to M2. At 1:6 the path through M2 and x
+56 uA at tt, 1:2 to M2. At 1:6 the path through M2 and x
 gave 26 deg in hold, where the pair's gates float} 540 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M2 L=0.6 W=256 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=z}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l15 lab=x}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l16 lab=vdd}
-T {W=256 L=0.6 nf=32: 120 uA at |VGS| 0.72 V at ss_cold
-and 0.26 V at fs_hot (vdd - x = 0.4 V); at L=0.5 the drawn
+T {W=256 L=0.6 nf=32: 112 uA at tt, |VGS| 0.72 V at ss_cold
+and 0.25 V at fs_hot (vdd - x = 0.4 V); at L=0.5 the drawn
 M8 kept only 47 mV of VDS - VDSsat at fs_hot} 840 -255 0 0 0.2 0.2 {}
 
 T {error amplifier} 0 -110 0 0 0.25 0.25 {}
@@ -89,10 +89,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=18.7 L
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l32 lab=comp}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l33 lab=y}
 T {18.7 x 18.7: 0.7 pF, splits the poles at y and z.
-Crossover 11 to 37 MHz, 58 deg or more drawn; 0.5 pF left
+Crossover 11 to 37 MHz, 54.9 deg or more drawn; 0.5 pF left
 41 deg in track at ff_cold. x then settles later in hold} 840 45 0 0 0.2 0.2 {}
 
-T {60 uA cascode sink on y} 600 190 0 0 0.25 0.25 {}
+T {cascode sink on y, 56 uA at tt} 600 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M4 L=0.5 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l34 lab=y}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l35 lab=vbnc}
@@ -105,5 +105,6 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=l38 lab=ycas}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l39 lab=vbn}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l41 lab=vss}
-T {W=48 L=1 nf=12: three N units, 60 uA} 840 345 0 0 0.2 0.2 {}
+T {W=48 L=1 nf=12: three N units, 60 uA by the
+units' ratio, 56 uA at tt} 840 345 0 0 0.2 0.2 {}
 
