@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=fold_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=tail}
-T {W=160 L=0.75: 120 um2 for 1.4 mV pair sigma, gm 0.8 mS at 60 uA} -60 50 0 0 0.2 0.2 {}
+T {W=160 L=0.75: 120 um2 for 1.4 mV pair sigma, gm 0.75 mS at 56 uA (tt, hold)} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Min_n L=0.75 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=fold_n}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 220 0 1 {name=l9 lab=fold_p}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
-T {W=74 L=2 nf=10: 60 of the 120 uA fold current, three N units of current at twice their length; 148 um2 against offset} -60 300 0 0 0.2 0.2 {}
+T {W=74 L=2 nf=10: three N units of current at twice their length, 68 of the 118 uA fold current (tt, hold); 148 um2 against offset} -60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=Msink_n L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l13 lab=fold_n}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l14 lab=vbn}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 820 220 0 1 {name=l17 lab=fold_p}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l18 lab=cmfb}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l20 lab=vss}
-T {W=74 L=2 nf=10 on cmfb: 60 uA at vbcm, a large share for a small common-mode offset; as Msink_p} 740 300 0 0 0.2 0.2 {}
+T {W=74 L=2 nf=10 on cmfb: 60 uA at vbcm, 50 uA in hold at tt, a large share for a small common-mode offset; as Msink_p} 740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mcm_n L=2 W=74 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l21 lab=fold_n}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l22 lab=cmfb}
