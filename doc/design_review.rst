@@ -4,7 +4,10 @@ Design review
 The plan of TAMSA was reviewed before any circuit was designed, and a second reading of the plan
 and the specification added four cases (S1 to S4). Each case below names the run that covers it
 and what that run gave on the schematic at the typical corner (tt, 1.8 V, 27 C) unless another
-corner is named. Runs are ``signoff sim signoff/tamsa.toml BENCH --corner CORNER``.
+corner is named. Runs are ``signoff sim signoff/tamsa.toml BENCH --corner CORNER``. Where a
+line names no later run, its figures were measured on the first circuit (commit 8784c35, nothing
+drawn) and are kept as that review's record; the cases of the next sections changed several of
+those sizes, and doc/corners.md gives the present circuit's rows at every corner.
 
 .. list-table::
    :header-rows: 1
