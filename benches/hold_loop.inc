@@ -5,8 +5,9 @@
 vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 iref vdd iref 20u
 * the reference that feeds iref can't lift it above the supply; the diode stands for that limit, which
-* the ideal source lacks: without it .op may stop on the bias's off state with iref at 200 V
-* (ota_ac at ss_cold). It carries nothing while the bias runs, with iref near 0.7 V.
+* the ideal source lacks. With it ota_ac's .op at ss_cold (signoff/tamsa_ota.toml) converged by gmin
+* stepping, where without it ngspice fell back to its transient. It carries nothing while the bias
+* runs, with iref near 0.7 V.
 dref iref vdd dref
 .model dref d is=1e-14
 vocm vocm_s 0 0.85

@@ -280,7 +280,9 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        at 130.8 V, which looked like a second stable state of the tail.
      - serious
      - The loop benches set the bias nodes (iref, vbp, vbpc, vbnc, vbn, vbcm) from the transient
-       before .op, as they set the held nodes.
+       before .op, as they set the held nodes. D4 later found that ngspice's transient fallback
+       started from a supply at 0 V, which may have given this solution too; the bias nodes stay
+       set, since without them noise at ss_cold needs the fallback.
      - tailloop at ff_cold with Cc 0.7 pF: x 1.146 V in the hold .op against 1.144 V in the
        transient; CI run, op rows at every other corner: 1.0 to 4.8 mV at tt, ss_cold and
        ff_cold (both ends) and at ss_hot and fs_hot (0.75 V); 10.0 mV at ss_hot, 1.05 V.
@@ -295,9 +297,10 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - CI run: op_dmloop, op_cmloop and op_tailloop 11.9 mV at fs_hot and 10.0 mV at ss_hot,
        VICM 1.05 V (pending); settle 0.0093 % (ss_hot, 1.05 V) at worst.
    * - D4
-     - ota_ac of signoff/tamsa_ota.toml at ss_cold stopped on the bias's off state (iref at
-       217 V, x at 0.12 V, gain 14 dB, no crossover); on the schematic so did ota_ac at ss_cold
-       and dmloop at ss_cold, VICM 0.75 V (op_err 1202 mV), with vdd at 0 V.
+     - ota_ac of signoff/tamsa_ota.toml at ss_cold fell back to ngspice's transient operating
+       point and stopped on the bias's off state (iref at 217 V, x at 0.12 V, gain 14 dB, no
+       crossover); on the schematic so did ota_ac at ss_cold and dmloop at ss_cold, VICM 0.75 V
+       (op_err 1202 mV), with vdd at 0 V.
      - serious
      - A diode from iref to vdd in the loop benches stands for the reference's compliance, which
        can't exceed the supply; and every loop bench sets vsup to its full value from t = 0 before

@@ -248,19 +248,20 @@ fallback). ota_ac leaves them out; the hold .op and both ac analyses then conver
 (67.1 dB, 76.6 deg).
 
 **ota_ac's .op on the bias's off state at ss_cold.** In the CI run of `signoff/tamsa_ota.toml`, the
-hold .op and both ac analyses of ota_ac at ss_cold fell back to ngspice's transient operating point
-and stopped with iref at 217 V, vbnc at 0 and x at 0.12 V (gain 14 dB, no crossover): the ideal
-20 uA source lifts iref without bound while the bias is off, and the start-up device M19, whose
-gate is iref, then sits outside the models' range. A real reference can't lift iref above the
-supply; a diode from iref to vdd in `benches/hold_loop.inc` stands for that limit. With it ota_ac
-converged at all five corners in that configuration (pm_ota 76.6 to 77.1 deg, `signoff sim
-signoff/tamsa_ota.toml ota_ac --samples 0`), but the schematic run of `signoff/tamsa.toml` still
-failed ota_ac at ss_cold (x at 0.125 V) and dmloop at ss_cold, VICM 0.75 V (op_err 1202 mV).
-Printing every node there showed vdd at 0 V: the transient fallback takes each source at t = 0,
-where vsup's ramp starts. Every loop bench now sets vsup to its full value from t = 0 before each
-.op, as it sets the clock phases; ota_ac at ss_cold and VICM 0.75 V then gives 68.5 dB and
-78.8 deg on the schematic, dmloop there 0.99 mV of op_err, and dmloop at fs_hot (1.05 V, extracted)
-is unchanged at 11.93 mV.
+hold .op and both ac analyses of ota_ac at ss_cold failed gmin and source stepping, fell back to
+ngspice's transient operating point and stopped with iref at 217 V, vbnc at 0 and x at 0.12 V
+(gain 14 dB, no crossover). A diode from iref to vdd in `benches/hold_loop.inc`, standing for the
+reference's compliance, which can't exceed the supply, let gmin stepping converge there: pm_ota
+76.6 to 77.1 deg over the five corners (`signoff sim signoff/tamsa_ota.toml ota_ac --samples 0`).
+The schematic run of `signoff/tamsa.toml` still failed ota_ac at ss_cold (x at 0.125 V) and dmloop
+at ss_cold, VICM 0.75 V (op_err 1202 mV), both through the fallback. Printing every node there
+showed vdd at 0 V: the transient fallback takes each source at t = 0, where vsup's ramp starts, so
+whatever it returned was a circuit without supply. Every loop bench now sets vsup to its full
+value from t = 0 before each .op, as it sets the clock phases; ota_ac at ss_cold and VICM 0.75 V
+then gives 68.5 dB and 78.8 deg on the schematic, dmloop there 0.99 mV of op_err, and dmloop at
+fs_hot (1.05 V, extracted) is unchanged at 11.93 mV. A run of dmloop, cmloop, tailloop, noise and
+ota_ac of `signoff/tamsa.toml` at every corner with neither the diode nor the bias nodes set gave the CI run's 75 figures
+within 1.5 %, but noise at ss_cold then needed the fallback, so both stay.
 
 **x below the tail's tested range at the end of a hold.** The tail bench swept x from 0.5 V, the
 lowest x of the hold operating point being 0.545 V (fs_hot, VICM 1.05 V). x printed over the settle
