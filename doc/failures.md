@@ -261,7 +261,8 @@ value from t = 0 before each .op, as it sets the clock phases; ota_ac at ss_cold
 then gives 68.5 dB and 78.8 deg on the schematic, dmloop there 0.99 mV of op_err, and dmloop at
 fs_hot (1.05 V, extracted) is unchanged at 11.93 mV. A run of dmloop, cmloop, tailloop, noise
 and ota_ac of `signoff/tamsa.toml` at every corner with neither the diode nor the bias nodes set
-gave the CI run's 75 figures within 1.5 %, but noise at ss_cold then needed the fallback, so both stay.
+gave the CI run's 75 figures within 1.5 %, but noise at ss_cold then needed the fallback; that run does
+not tell which of the two it needs, so both stay.
 
 **x below the tail's tested range at the end of a hold.** The tail bench swept x from 0.5 V, the
 lowest x of the hold operating point being 0.545 V (fs_hot, VICM 1.05 V). x printed over the settle
