@@ -9,7 +9,7 @@ the row runs there.
 import sys
 from pathlib import Path
 
-from results import CONFIGS, read, rows_of, worst
+from results import CONFIGS, limit, read, rows_of, worst
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "fs_hot"]
 
@@ -38,9 +38,7 @@ def table(title, values, command):
             entries = values.get((name, row["name"]), [])
             if not entries:
                 continue
-            limit = (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") \
-                + f" {row.get('unit', '')}"
-            lines.append(f"| {name} | {row['name']} | {limit.strip()} | "
+            lines.append(f"| {name} | {row['name']} | {limit(row)} | "
                          + " | ".join(cell(row, entries, c) for c in CORNERS) + " |")
     return lines + [""]
 

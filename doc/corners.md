@@ -10,7 +10,7 @@ The CI run (`.ci/run`) of commit 2a2b510: tamsa_ota and tamsa_lvtail extracted, 
 |---|---|---|---|---|---|---|---|
 | tamsa | function_tt | at most 5 mV | 0.2356 |  |  |  |  |
 | tamsa | function | at most 5 mV | 0.2506 (vicm=1.05) | 0.5033 (vicm=0.75) | 0.7931 (vicm=0.75) | 0.2354 (vicm=1.05) | 0.5102 (vicm=1.05) |
-| tamsa | offset_sigma | at most 2.5 mV | 1.958 (sigma of 40 samples) |  |  |  |  |
+| tamsa | offset_sigma | at most 2.5 mV (sigma of 40 samples) | 1.958 (sigma of 40 samples) |  |  |  |  |
 | tamsa | cm_shift | at most 1 mV | 0.2084 (sample 33) | 0.4585 (sample 28) |  |  |  |
 | tamsa | tail_rout | at least 10 x | 55.8 | 46.85 | 44.54 | 83.18 | 23.82 |
 | tamsa | tail_flat | at most 2 % | 0.06647 | 0.08786 | 0.08783 | 0.02724 | 0.1902 |
@@ -23,7 +23,7 @@ The CI run (`.ci/run`) of commit 2a2b510: tamsa_ota and tamsa_lvtail extracted, 
 | tamsa | sfdr | at least 64 dB | 94.7 | 88.51 | 87.77 | 97.2 | 86.21 |
 | tamsa | power | at most 2 mW | 0.7597 |  |  |  |  |
 | tamsa | noise | at most 150 uVrms | 216.8 | 181.9 | 232 | 191.4 | 238.4 |
-| tamsa | offset_sigma_stretch | at most 1.5 mV | 1.958 (sigma of 40 samples) |  |  |  |  |
+| tamsa | offset_sigma_stretch | at most 1.5 mV (sigma of 40 samples) | 1.958 (sigma of 40 samples) |  |  |  |  |
 | tamsa | tail_range | at most 2 % | 0.2084 | 0.2069 | 0.203 | 0.2783 | 0.2139 |
 | tamsa | tail_headroom | at least 0.05 V | 0.2305 | 0.09832 | 0.2004 | 0.2499 | 0.4437 |
 | tamsa | cm_shift_nominal | at most 1 mV | 0.08206 | 0.2039 | 0.1053 | 0.07027 | 0.09488 |
@@ -56,7 +56,7 @@ The CI run (`.ci/run`) of commit 2a2b510: tamsa_ota and tamsa_lvtail extracted, 
 |---|---|---|---|---|---|---|---|
 | tamsa | function_tt | at most 5 mV | 0.2328 |  |  |  |  |
 | tamsa | function | at most 5 mV | 0.2373 (vicm=1.05) | 0.302 (vicm=0.75) | 0.3508 (vicm=1.05) | 0.2305 (vicm=0.75) | 0.368 (vicm=1.05) |
-| tamsa | offset_sigma | at most 2.5 mV | 1.967 (sigma of 40 samples) |  |  |  |  |
+| tamsa | offset_sigma | at most 2.5 mV (sigma of 40 samples) | 1.967 (sigma of 40 samples) |  |  |  |  |
 | tamsa | cm_shift | at most 1 mV | 0.1034 (sample 4) | 0.3072 (sample 4) |  |  |  |
 | tamsa | tail_rout | at least 10 x | 55.85 | 45.49 | 42.53 | 87.99 | 24.83 |
 | tamsa | tail_flat | at most 2 % | 0.06624 | 0.08918 | 0.09206 | 0.02505 | 0.1797 |
@@ -69,7 +69,7 @@ The CI run (`.ci/run`) of commit 2a2b510: tamsa_ota and tamsa_lvtail extracted, 
 | tamsa | sfdr | at least 64 dB | 97.08 | 84.8 | 90.91 | 97.55 | 88.57 |
 | tamsa | power | at most 2 mW | 0.7582 |  |  |  |  |
 | tamsa | noise | at most 150 uVrms | 217.6 | 182.2 | 232.3 | 192.8 | 237.9 |
-| tamsa | offset_sigma_stretch | at most 1.5 mV | 1.967 (sigma of 40 samples) |  |  |  |  |
+| tamsa | offset_sigma_stretch | at most 1.5 mV (sigma of 40 samples) | 1.967 (sigma of 40 samples) |  |  |  |  |
 | tamsa | tail_range | at most 2 % | 0.209 | 0.2112 | 0.2072 | 0.2748 | 0.2208 |
 | tamsa | tail_headroom | at least 0.05 V | 0.2304 | 0.09811 | 0.2002 | 0.2501 | 0.4393 |
 | tamsa | cm_shift_nominal | at most 1 mV | 0.038 | 0.2162 | 0.05201 | 0.02694 | 0.1078 |
