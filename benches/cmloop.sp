@@ -116,6 +116,7 @@ alter @iinjn[acmag] = 0
 let idrv = (i(vinjp) + i(vinjn))/2
 let ti = idrv/(1 - idrv)
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+wrdata cmloop_hold.txt loop
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
 let gain_hold_db = db(loop_mag[0])
@@ -188,6 +189,7 @@ alter @iinjn[acmag] = 0
 let idrv = (i(vinjp) + i(vinjn))/2
 let ti = idrv/(1 - idrv)
 let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+wrdata cmloop_track.txt loop
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
 let gain_track_db = db(loop_mag[0])

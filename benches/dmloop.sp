@@ -110,6 +110,7 @@ alter @iinjn[acmag] = 0
 let idrv = (i(vinjp) - i(vinjn))/2
 let ti = idrv/(1 - idrv)
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+wrdata dmloop_hold.txt loop
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
 let gain_hold_db = db(loop_mag[0])

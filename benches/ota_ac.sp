@@ -78,6 +78,10 @@ ac dec 20 1 10g
 let tv = -(v(xop) - v(xon))/(v(voutp) - v(voutn))
 * the OTA alone, from its inputs (top plates) to its outputs, with the loop's loads on both
 let ota = (v(xop) - v(xon))/(v(topp) - v(topn))
+* feedback factor from the outputs to the top plates, at 1 MHz: above the bench paths' corners,
+* which close the loop by their fixed 0.83 at dc, and far below crossover
+let feedback = abs((v(topp) - v(topn))/(v(voutp) - v(voutn)))
+meas ac beta find feedback at=1meg
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
@@ -98,6 +102,7 @@ let ota_ph = 180/pi*cph(ac1.ota)
 let ota_sign = ota_ph[0]
 let loop_db = db(loop_mag[0])
 echo "gain_db = $&gain_db"
+echo "beta = $&ac1.beta"
 echo "phase of the OTA's gain at 1 Hz, outp against inp (deg): $&ota_sign"
 echo "loop gain at 1 Hz (dB): $&loop_db"
 meas ac fc_hz when loop_mag=1 fall=1

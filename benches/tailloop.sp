@@ -120,6 +120,7 @@ alter @iinjz[acmag] = 0
 let idrv = i(vinjz)
 let ti = idrv/(1 - idrv)
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+wrdata tailloop_hold.txt loop
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
 let gain_hold_db = db(loop_mag[0])
@@ -187,6 +188,7 @@ alter @iinjz[acmag] = 0
 let idrv = i(vinjz)
 let ti = idrv/(1 - idrv)
 let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+wrdata tailloop_track.txt loop
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)
 let gain_track_db = db(loop_mag[0])

@@ -1,0 +1,147 @@
+"""Writes the generated tables of doc/datasheet.md from signoff runs.
+
+python3 doc/datasheet.py NAME=CSV[,NAME=CSV...] "RUN" MODEL_DIR "MODEL_RUN" [DATASHEET]
+
+NAME=CSV names the spec/values.csv of each configuration's run (tamsa, tamsa_ota, tamsa_lvtail)
+and RUN says which run that was. MODEL_DIR is a `signoff sim ... model` output folder whose
+spec/model/CORNER/command.log holds the model bench's figures at the five corners, and MODEL_RUN
+says which run that was. Each row's figure at a corner is the one nearest its limit there; min
+and max are over the corners, typ is tt's.
+"""
+import re
+import sys
+from pathlib import Path
+
+from corners import CORNERS, at_corner
+from results import CONFIGS, limit, read, rows_of
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+CONDITIONS = {
+    "function_tt": "eight levels over +-0.45 V differential, VICM 0.9 V, tt",
+    "function": "eight levels over +-0.45 V differential, VICM 0.75, 0.9 and 1.05 V",
+    "offset_sigma": "zero input, 40 fixed-seed mismatch samples, tt",
+    "cm_shift": "inputs -0.4, 0 and +0.4 V, VICM 0.75 to 1.05 V, worst of 40 samples, tt and ss_cold",
+    "tail_rout": "tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz",
+    "tail_flat": "vdd - x from 0.6 V down to 0.25 V",
+    "settle": "1 Vpp differential step, 1 pF per side, 40 ns after hold start, VICM 0.75 and 1.05 V",
+    "pm_ota": "hold configuration, VICM 0.75 and 1.05 V",
+    "pm_cmfb": "hold and track, VICM 0.75 and 1.05 V",
+    "pm_tail": "hold and track, VICM 0.75 and 1.05 V",
+    "boot_start": "1 us supply ramp, clocks running, cycles after the ramp",
+    "startup": "1 us supply ramp, held samples within 1 mV",
+    "sfdr": "31/64 fs tone, 1 Vpp differential, 64 coherent samples",
+    "power": "10 MS/s, bench clocks excluded, tt",
+    "model": "function bench's levels at VICM 0.75, 0.9 and 1.05 V, tt",
+    "noise": "track and hold .noise with kT/C, estimate",
+    "offset_sigma_stretch": "zero input, 40 fixed-seed mismatch samples, tt",
+}
+
+MODEL_FIGURES = [
+    ("tau_ns", "settling time constant", "ns"),
+    ("slew_v_us", "slew rate, differential", "V/us"),
+    ("gain_db", "OTA dc gain A", "dB"),
+    ("loop_gain_db", "hold loop gain A beta", "dB"),
+    ("beta", "feedback factor", ""),
+    ("cs_pf", "Cs per side", "pF"),
+    ("vos_mv", "OTA offset, no mismatch", "mV"),
+    ("acm_mv_v", "common-mode-to-differential gain", "mV/V"),
+    ("ktc_uvrms", "sampled kT/C, differential", "uVrms"),
+    ("err_mv", "largest model-to-transistor difference", "mV"),
+]
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def per_corner(row, entries):
+    """The figure nearest the limit at each corner that the row runs at."""
+    found = {}
+    for corner in CORNERS:
+        values = [value for value, _ in at_corner(entries, corner)]
+        if not values:
+            continue
+        if "min" in row and "max" not in row:
+            found[corner] = min(values)
+        elif "max" in row and "min" not in row:
+            found[corner] = max(values)
+        else:
+            found[corner] = max(values, key=abs)
+    return found
+
+
+def characteristics(values, run):
+    lines = ["| characteristic | conditions | min | typ | max | unit | limit | view |",
+             "|---|---|---|---|---|---|---|---|"]
+    for config in CONFIGS:
+        name = Path(config).stem
+        view = {"tamsa": "extracted core", "tamsa_ota": "tamsa_ota extracted",
+                "tamsa_lvtail": "tamsa_lvtail extracted"}[name]
+        for row in rows_of(config):
+            if not row["locked"]:
+                continue
+            found = per_corner(row, values.get((name, row["name"]), []))
+            label = row.get("about", row["name"])
+            if row.get("stretch"):
+                label += " (stretch)"
+            where = view if row["name"] != "model" else "model against the extracted core"
+            if not found:
+                lines.append(f"| {label} | {CONDITIONS.get(row['name'], '')} | | not run | | "
+                             f"{row.get('unit', '')} | {limit(row)} | {where} |")
+                continue
+            typ = number(found["tt"]) if "tt" in found else ""
+            spread = len(found) > 1
+            low = number(min(found.values())) if spread else ""
+            high = number(max(found.values())) if spread else ""
+            lines.append(f"| {label} | {CONDITIONS.get(row['name'], '')} | {low} | {typ} | {high} | "
+                         f"{row.get('unit', '')} | {limit(row)} | {where} |")
+    return lines + ["", f"Figures from {run}. Min and max are over the corners that the row runs at, "
+                        "each corner's figure being its worst over the row's common-mode ends and "
+                        "mismatch samples; typ is tt's."]
+
+
+def model_figures(folder):
+    figures = {}
+    for corner in CORNERS:
+        log = Path(folder) / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            sys.exit(f"{log}: no model run at {corner}")
+        figures[corner] = {name: float(value) for name, value in
+                           (match.groups() for match in map(FIGURE.match, log.read_text().splitlines()) if match)}
+        missing = [name for name, _, _ in MODEL_FIGURES if name not in figures[corner]]
+        if missing:
+            sys.exit(f"{log}: no {', '.join(missing)}")
+    return figures
+
+
+def model_table(figures, run):
+    lines = ["| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, label, unit in MODEL_FIGURES:
+        lines.append(f"| {label} | {unit} | " + " | ".join(number(figures[c][name]) for c in CORNERS) + " |")
+    return lines + ["", f"Parameters from {run}."]
+
+
+def replace(text, mark, lines):
+    begin, end = f"<!-- {mark}: begin -->", f"<!-- {mark}: end -->"
+    if begin not in text or end not in text:
+        sys.exit(f"no {mark} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    body = ["<!-- generated by doc/datasheet.py; edit that script, not these lines -->", ""] + lines
+    return head + begin + "\n" + "\n".join(body) + "\n" + end + tail
+
+
+def main():
+    if len(sys.argv) < 5:
+        sys.exit(__doc__)
+    values, run, model_dir, model_run = read(sys.argv[1]), sys.argv[2], sys.argv[3], sys.argv[4]
+    path = Path(sys.argv[5] if len(sys.argv) > 5 else "doc/datasheet.md")
+    text = path.read_text()
+    text = replace(text, "characteristics", characteristics(values, run))
+    text = replace(text, "model", model_table(model_figures(model_dir), model_run))
+    path.write_text(text)
+
+
+if __name__ == "__main__":
+    main()
