@@ -25,7 +25,7 @@ sim: netlist layout
 	signoff sim $(CONFIG) function --corner tt --samples 0 -j 2
 	$(MAKE) --no-print-directory $(VENV)/plots
 	$(VENV)/bin/python doc/plots.py --run function=build/signoff/tamsa.sim.function \
-	  --command 'function=signoff sim $(CONFIG) function --corner tt --samples 0' held
+	  --command 'function=signoff sim $(CONFIG) function --corner tt --samples 0 -j 2' held
 
 # numpy and pytest from PyPI, so that a fresh clone tests itself
 $(VENV)/ready:

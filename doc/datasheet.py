@@ -3,8 +3,8 @@
 python3 doc/datasheet.py NAME=CSV[,NAME=CSV...] "RUN" MODEL_DIR "MODEL_RUN" [DATASHEET]
 
 NAME=CSV names the spec/values.csv of each configuration's run (tamsa, tamsa_ota, tamsa_lvtail)
-and RUN says which run that was. MODEL_DIR is a `signoff sim ... model` output folder whose
-spec/model/CORNER/command.log holds the model bench's figures at the five corners, and MODEL_RUN
+and RUN says which run that was. MODEL_DIR holds `signoff sim ... model` output folders, one
+spec/model/CORNER/command.log under it for each of the five corners, and MODEL_RUN
 says which run that was. Each row's figure at a corner is the one nearest its limit there; min
 and max are over the corners, typ is tt's.
 """
@@ -104,9 +104,10 @@ def characteristics(values, run):
 def model_figures(folder):
     figures = {}
     for corner in CORNERS:
-        log = Path(folder) / "spec" / "model" / corner / "command.log"
-        if not log.is_file():
-            sys.exit(f"{log}: no model run at {corner}")
+        logs = sorted(Path(folder).glob(f"**/spec/model/{corner}/command.log"))
+        if len(logs) != 1:
+            sys.exit(f"{folder}: {len(logs)} model runs at {corner}, expected one")
+        log = logs[0]
         figures[corner] = {name: float(value) for name, value in
                            (match.groups() for match in map(FIGURE.match, log.read_text().splitlines()) if match)}
         missing = [name for name, _, _ in MODEL_FIGURES if name not in figures[corner]]

@@ -320,3 +320,48 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        (``signoff sim crossings/tamsa_crossings.toml window --corner sf_cold_1v7``): window_tail
        -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV.
 
+
+Review of the model
+-------------------
+
+Cases found while the real-number model was fitted to the transistors. Figures from
+``signoff sim signoff/tamsa.toml model --corner CORNER`` (tamsa_ota and tamsa_lvtail extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run and result
+   * - M1
+     - The feedback factor taken as the ratio of the hold loop gain to the OTA's gain at 1 Hz is
+       the fixed 0.83 of the loop benches' 10 Mohm keeper paths, not Cs/(Cs + Cp): with Cs drawn
+       at a quarter of its area it still read 0.830, so the model's kT/C and finite gain would
+       not follow a capacitor slip.
+     - serious
+     - ota_ac prints beta as the top plates' differential response to the outputs' at 1 MHz,
+       above the keepers' corners and far below crossover; the model bench reads it there.
+     - model, tt: beta 0.847, loop gain A beta 65.3 dB, err_mv 0.094 mV. The planted fault
+       sampler_cs_quarter (Cs at 17.5 um on a side) fails model_ktc in the CI run.
+   * - M2
+     - The model is one slew rate and one time constant. The time constant is fitted to the
+       error between 1 % and 0.01 % of the settle bench's step, where a slower part of the
+       response dominates at ss_hot, so the model settles slower than the transistors there.
+     - minor
+     - None: the model's held samples at 40 ns stay within the model row, and its settling
+       figure is printed beside the transistors' (model_settle against settle).
+     - model, ss_hot: tau 4.93 ns, model_settle 0.022 % against the transistors' 0.0093 %
+       (settle, CI run), err_mv 0.345 mV, the largest of the five corners.
+   * - M3
+     - The model's common-mode gain is one slope, taken from the zero-input samples of the
+       cmshift bench, so the level-dependent part of the common-mode shift (the cmshift bench's
+       worst is at +-0.4 V) is not modelled.
+     - minor
+     - None: the model row compares the held samples at three common modes and holds; the
+       cmsweep record says that ACM is linear and its extrapolation beyond 0.75 to 1.05 V is
+       the model's.
+     - model, tt: ACM -0.025 mV/V (0.004 mV over 150 mV) against cm_shift_nominal 0.082 mV at
+       tt (``signoff sim signoff/tamsa.toml cmshift --corner tt``).

@@ -3,7 +3,8 @@
 python3 doc/results.py NAME=CSV[,NAME=CSV...] NAME=CSV[,NAME=CSV...] [README]
 
 The first list is the schematic run, the second the extracted one; NAME is the configuration
-(tamsa, tamsa_ota, tamsa_lvtail) whose run wrote that values.csv. Each row of each configuration
+(tamsa, tamsa_ota, tamsa_lvtail) whose run wrote that values.csv. The model column comes from the
+extracted run, whose model bench takes its parameters from the extracted core. Each row of each configuration
 gets its worst figure (the one nearest its limit) and where it came from, for the two runs side by
 side; a row of a cell's configuration is named after that configuration, since tamsa_ota's pm_ota
 is another bench's figure than tamsa's. The tables go between the markers
@@ -17,6 +18,15 @@ from pathlib import Path
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 CONFIGS = ["signoff/tamsa.toml", "signoff/tamsa_ota.toml", "signoff/tamsa_lvtail.toml"]
+
+# rows whose figure the model gives too, and the model bench's row that carries it
+MODEL_ROWS = {
+    "function": ("model_function", "model_function, three common modes"),
+    "function_tt": ("model_function", "model_function, three common modes"),
+    "settle": ("model_settle", "model_settle"),
+    "cm_shift_nominal": ("model_cm", "model_cm, zero input"),
+    "noise": ("model_ktc", "model_ktc, sampled kT/C only"),
+}
 
 
 def rows_of(config):
@@ -72,14 +82,32 @@ def limit(row):
     return text
 
 
+def model_figure(config, row, extracted):
+    """The model's counterpart of a row, from the model bench's own rows in the extracted run."""
+    if config != "tamsa":
+        return "-"
+    if row["figure"].startswith("model."):
+        return worst(row, extracted.get((config, row["name"]), []))
+    counterpart = MODEL_ROWS.get(row["name"])
+    if counterpart is None:
+        return "-"
+    name, note = counterpart
+    entries = extracted.get((config, name), [])
+    text = worst(row, entries)
+    return f"{text} ({note})" if entries else text
+
+
 def table(rows, schematic, extracted):
-    lines = ["| row | limit | schematic | extracted core |", "|---|---|---|---|"]
+    lines = ["| row | limit | schematic | extracted core | model |", "|---|---|---|---|---|"]
     for config, row in rows:
         key = (config, row["name"])
         name = row["name"] if config == "tamsa" else f"{config}: {row['name']}"
         name += " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {name} | {limit(row)} | {worst(row, schematic.get(key, []))} "
-                     f"| {worst(row, extracted.get(key, []))} |")
+        transistors = not row["figure"].startswith("model.")
+        lines.append(f"| {name} | {limit(row)} "
+                     f"| {worst(row, schematic.get(key, [])) if transistors else '-'} "
+                     f"| {worst(row, extracted.get(key, [])) if transistors else '-'} "
+                     f"| {model_figure(config, row, extracted)} |")
     return lines
 
 

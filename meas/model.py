@@ -117,14 +117,12 @@ def loop_gains(folder):
     return gain_db, beta
 
 
-def step_response(folder, vdd):
-    """Slew rate and time constant of the held output from the settle bench's two long holds.
+def fit_step(table, vdd):
+    """Slew rate and time constant of the held output over every hold of 300 ns or more.
 
     The slew rate is the output's mean slope between 20 % and 60 % of its step, and the time
     constant the exponential fit of the error between 1 % and 0.01 % of the step.
     """
-    ngspice(folder, "settle", bench_deck("settle", {"vicm": VICM0}))
-    table = read_table(os.path.join(folder, "held.txt"), COLUMNS)
     time, vod = table["time"], table["vod"]
     starts = crossings(time, table["phi2"], vdd / 2, rising=True)
     ends = crossings(time, table["phi2"], vdd / 2, rising=False)
@@ -153,6 +151,13 @@ def step_response(folder, vdd):
         if slope >= 0:
             raise MeasError(f"the output does not settle after {start:.4g} s")
         taus.append(-1 / slope)
+    return slews, taus
+
+
+def step_response(folder, vdd):
+    """Slew rate and time constant from the settle bench's two long holds."""
+    ngspice(folder, "settle", bench_deck("settle", {"vicm": VICM0}))
+    slews, taus = fit_step(read_table(os.path.join(folder, "held.txt"), COLUMNS), vdd)
     if len(taus) != 2:
         raise MeasError(f"{len(taus)} long holds in the settle run, expected 2")
     return float(np.mean(slews)), float(np.mean(taus))

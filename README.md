@@ -42,8 +42,10 @@ fixed-seed mismatch samples at tt (common-mode shift at ss_cold too).
   extracted from their layouts (capacitance only), the sampler, CMFB and bias from their
   schematics with estimated wire loads.
 
-No figure is from the model yet. Noise is an estimate from .noise. "not run" marks a row that the
-run does not include: the model's row has no bench yet. A row named after tamsa_ota or
+The model column comes from the model bench of the same CI run, at tt: the model's parameters are
+taken from short runs of the extracted core there, and the real-number model then runs in Icarus.
+A row of the model bench has a figure in that column alone; a transistor row shows its model
+counterpart where the model gives one, named beside it. Noise is an estimate from .noise. A row named after tamsa_ota or
 tamsa_lvtail is that cell's configuration's own run, with that cell drawn and the other blocks
 from their schematics; tamsa_ota's pm_ota comes from ota_ac, tamsa's from dmloop. signoff marks
 every figure of these runs "on the schematic", since some blocks are never drawn; the column
@@ -121,22 +123,37 @@ by `layout/png.py` (`make layout-png`):
 ![tamsa_ota layout](doc/tamsa_ota_layout.png)
 ![tamsa_lvtail layout](doc/tamsa_lvtail_layout.png)
 
+## Model and datasheet
+
+`model/tamsa.sv` is a real-number SystemVerilog model of the held value, with the signal ports of
+`tamsa`, for the ADC's own simulations (described in "Real-number model", `doc/model.md`). It
+covers the settling time constant and slewing, the finite gain 1/(1 + 1/(A beta)), the offset
+times 1 + Cp/Cs, the common-mode-to-differential gain and sampled kT/C. The model bench sets its
+parameters from the transistors at the corner and compares the two on the function bench's
+levels. The model carries the records too long for transistors (`doc/records.md`). The
+datasheet (`doc/datasheet.md`) gives every row of the specification as min, typ and max over the
+five corners, with its plots.
+
 ## Use
 
 The project needs xschem, ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`,
-Python 3 (`make test` installs NumPy and pytest into `build/venv`), and `signoff`, the project's
+Icarus Verilog (`iverilog`, `vvp`) for the model, Python 3 (`make test` installs NumPy and pytest
+into `build/venv`, `make plots` adds Matplotlib), and `signoff`, the project's
 sign-off command. Only SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that every failing item is on the pending list
 (`signoff/pending`).
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the schematics and runs the function bench at tt (the main job) |
-| `make test` | the tests of the measurement code |
+| `make sim` | netlists the schematics, builds the layout and runs the function bench at tt (the main job), and draws `doc/held.png` |
+| `make test` | the model's self-checking testbench, on the model and on four planted model bugs, and the tests of the measurement code |
 | `make netlist` | xschem to SPICE in `build/netlist/` |
 | `make layout` | the drawn OTA and tail source from their Magic scripts into `build/layout/` |
 | `make layout-png` | the layout pictures in `doc/` from the built GDS |
 | `make signoff` | `signoff run signoff/tamsa.toml`, every row at every corner |
+| `make spectrum`, `make linearity`, `make cmsweep` | long records of the model at the five corners' parameters, into `doc/records.md` (outside CI) |
+| `make compare` | offset and common-mode shift over 40 mismatch samples with a plain tail in place of the low-voltage tail, into `doc/compare.md` (outside CI) |
+| `make plots` | the datasheet's plots in `doc/` from runs at tt |
 | `make crossings` | each block's shortest bench at the crossings that no CI corner covers, into `doc/crossings.md` (outside CI) |
 
 `.ci/run` does all of this from a clean clone and prints the pending list.
@@ -181,7 +198,8 @@ measurement code is in `meas/`.
 | noise | vn_uvrms | estimate from .noise of the track (sampled charge) and hold (OTA) configurations |
 | window | margins in V | hold operating point at the held sample, zero input, after full-scale cycles: every bound of the common-mode window and VDS - VDSsat of every OTA, tail and bias device, through copies of each device driven at its terminals |
 | stress | vmax_v, vjunction_v | 1 us supply ramp, then full-scale cycles: abs(VGS), abs(VGD), abs(VDS) of every MOS and gate to bulk while not inverted; junction reverse bias |
-| ota_ac | pm_deg, gain_db | the hold loop as in dmloop, with the OTA's open-loop gain at 1 Hz; in signoff/tamsa_ota.toml with the OTA drawn and the other blocks from their netlists |
+| model | err_mv and the model's parameters | Cs by .ac of the sampler's capacitor, A and beta from ota_ac, slew rate and time constant from settle's long holds, offset and common-mode gain from cmshift's zero-input samples; then the function bench's levels at VICM 0.75, 0.9 and 1.05 V on the transistors and on the model (Icarus), largest difference of the held samples |
+| ota_ac | pm_deg, gain_db | the hold loop as in dmloop, with the OTA's open-loop gain at 1 Hz and the feedback factor at 1 MHz; in signoff/tamsa_ota.toml with the OTA drawn and the other blocks from their netlists |
 
 Every whole-circuit bench starts from zero through a 20 ns supply ramp. A held sample is the
 differential output 40 ns after phi2 crosses vdd/2. The loop benches hold

@@ -304,3 +304,13 @@ more current than at L = 2 um, W = 74 um, at one gate voltage) and then W = 115 
 tt in a one-device deck); the held gain fell to 0.40 to 0.43 in 6 and then in all 40 samples, and
 the cause was not traced. Reverted. The next step is a larger pair with a larger Cs, which moves
 beta and the window.
+
+## Model bench
+
+**Feedback factor from the bench's keepers.** The first model bench took beta as the ratio of the
+hold loop gain to the OTA's gain at 1 Hz in ota_ac. At 1 Hz the loop closes through the bench-only
+10 Mohm paths, whose sources follow the outputs by a fixed 0.83, so beta read 0.830 whatever the
+capacitors were: with Cs drawn at a quarter of its area (the planted fault) it still read 0.830.
+ota_ac now prints beta as the top plates' differential response to the outputs' at 1 MHz, above
+the paths' corners and far below crossover: 0.847 at tt (`signoff sim signoff/tamsa.toml model
+--corner tt`, extracted core).
