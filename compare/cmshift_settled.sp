@@ -1,0 +1,54 @@
+TAMSA held output against a +-150 mV input common-mode shift, inputs from 1.46 us
+.include benches/levels.inc
+.include spice/tamsa.sp
+
+* the cmshift bench with its inputs 1 us later, so that the first held sample at VICM 0.90 V
+* comes after the drift of x that follows start-up
+
+* supply and references
+* the circuit starts from zero through a 20 ns supply ramp rather than from an operating point
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+iref vdd iref 20u
+vocm vocm_s 0 0.85
+rocm vocm_s vocm 100
+vcmi vcmi_s 0 {vcmi_level}
+rcmi vcmi_s vcmi 100
+
+* clocks, 0.3 ns edges through 200 ohm
+vphi1 phi1_s 0 pulse(0 {vdd} 0 0.3n 0.3n 45.7n 100n)
+vphi1e phi1e_s 0 pulse(0 {vdd} 0 0.3n 0.3n 44.7n 100n)
+vphi2 phi2_s 0 pulse(0 {vdd} 48n 0.3n 0.3n 49.7n 100n)
+rphi1 phi1_s phi1 200
+rphi1e phi1e_s phi1e 200
+rphi2 phi2_s phi2 200
+
+* input: zero while settling, then -0.4, 0 and +0.4 V at VICM 0.90, 0.75 and 1.05 V
+vdiff vd 0 pwl(0 0 1460n 0 1461n -0.4 1560n -0.4 1561n 0 1660n 0 1661n 0.4 1760n 0.4 1761n -0.4
++ 1860n -0.4 1861n 0 1960n 0 1961n 0.4 2060n 0.4 2061n -0.4 2160n -0.4 2161n 0 2260n 0 2261n 0.4)
+vcomm vc 0 pwl(0 0.9 1760n 0.9 1761n 0.75 2060n 0.75 2061n 1.05)
+bsp sinp 0 v = v(vc) + v(vd)/2
+bsn sinn 0 v = v(vc) - v(vd)/2
+rsp sinp vinp 50
+rsn sinn vinn 50
+
+xdut vdd 0 vinp vinn voutp voutn phi1 phi1e phi2 iref vocm vcmi tamsa
+clp voutp 0 1p
+cln voutn 0 1p
+
+.control
+set num_threads=1
+save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn) v(vdd) v(xdut.x)
++ @m.xdut.xtail.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 0.1n 2400n 0 0.5n uic
+let vid = v(sinp) - v(sinn)
+let vic = (v(sinp) + v(sinn))/2
+let vod = v(voutp) - v(voutn)
+let phi2 = v(phi2)
+let phi1e = v(phi1e)
+let m2_id = @m.xdut.xtail.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+let m2_vsd = v(vdd) - v(xdut.x)
+set wr_singlescale
+set wr_vecnames
+wrdata held.txt phi2 phi1e vid vod vic m2_id m2_vsd
+.endc
+.end

@@ -127,6 +127,51 @@ The model is linear apart from slewing, and its ACM is taken at zero input over 
 so it does not carry the small level-dependent part of the common-mode shift that the cmshift
 bench sees at +-0.4 V.
 
+## Long records
+
+The model carries the records too long for transistors (`make spectrum`, `make linearity`,
+`make cmsweep`, recorded in "Model records" in `doc/`), each at the parameters of the model bench's
+run at each of the five corners. These figures come from the model. Its noise is the sampled kT/C
+alone: the OTA's hold noise, which the .noise estimate puts at about 230 uVrms, is not in the
+model, so SNDR and ENOB below are those of the sampling network and not of the whole circuit.
+
+| record | tt | worst corner |
+|---|---|---|
+| 4096-point spectrum, 4.84 MHz full-scale tone, kT/C on: SFDR | 99.5 dB | 85.5 dB (ss_hot) |
+| same: SNDR, ENOB | 75.07 dB, 12.18 bits | 74.50 dB, 12.08 bits (ss_hot) |
+| slow full-scale ramp, INL against the best-fit line, kT/C off, 12-bit LSB | 3.3e-05 LSB | 0.171 LSB (ss_hot) |
+| common-mode sweep 0.6 to 1.2 V, largest held shift from 0.9 V | 0.0076 mV | 0.0088 mV (ff_cold) |
+
+SFDR and INL at ss_hot come from slewing: with its longer time constant the model is still 0.02 %
+short of its final value 40 ns into hold there, and the shortfall grows with the step. Outside 0.75
+to 1.05 V the common-mode sweep is the model's extrapolation of a slope taken over that span.
+
+## Low-voltage tail against a plain tail
+
+`make compare` (recorded in "Low-voltage tail against a plain tail" in `doc/`) replaces the tail
+by a plain one, M2 mirroring a diode-connected M1 at the same current (114.83 uA against
+114.68 uA at tt in hold), and runs offset and common-mode shift over 40 mismatch samples on the
+transistors, with tamsa_ota extracted and the tail from its schematic in both circuits.
+
+| figure | low-voltage tail | plain tail |
+|---|---|---|
+| M2 current change over VICM 0.75 to 1.05 V, tt | 2.86 % | 10.96 % |
+| M2 current change over VICM 0.75 to 1.05 V, ss_cold | 1.87 % | 15.66 % |
+| offset sigma, 40 samples, tt | 1.956 mV | 1.968 mV |
+| common-mode shift, worst of 40 samples, tt | 0.152 mV | 0.280 mV |
+| common-mode shift, worst of 40 samples, ss_cold | 0.432 mV | 0.685 mV |
+| common-mode shift without mismatch, ss_cold | 0.295 mV | 0.022 mV |
+| same, inputs 1 us later | 0.005 mV | 0.011 mV |
+
+The low-voltage tail holds M2's current to within 3 % over the common-mode span where the plain
+tail moves it by 11 to 16 %, and it cuts the worst sample's common-mode shift by 1.6 to 1.8 times.
+The offset, which the tail does not set, is unchanged. The cmshift bench takes its reference
+sample 548 ns after the start of the supply ramp, while x is still settling at ss_cold (vdd - x
+is 0.22 V there, below the tail's compliance). Its figure at ss_cold therefore carries start-up
+settling, which the low-voltage tail's slower loop makes larger: with the inputs 1 us later the
+shift without mismatch falls to 0.005 mV. The mismatch samples were not rerun that way, so the
+cm_shift figures at ss_cold, here and in the characteristics, include that settling.
+
 ## Plots
 
 The plots are drawn by `doc/plots.py` (`make plots`) from runs at tt with tamsa_ota and

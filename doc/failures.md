@@ -305,6 +305,43 @@ tt in a one-device deck); the held gain fell to 0.40 to 0.43 in 6 and then in al
 the cause was not traced. Reverted. The next step is a larger pair with a larger Cs, which moves
 beta and the window.
 
+The attempts below ran on copies of the project with every block from its schematic
+(`signoff sim signoff/tamsa.toml BENCH --schematic -j 2`); the circuit was not changed. The
+unchanged circuit gives noise 237.9 uVrms at fs_hot and offset sigma 1.967 mV at tt there. In hold
+at fs_hot Msink carries 70 uA at 0.90 mS, Mcm 48 uA at 0.69 mS and the pair 57 uA at 0.66 mS, and
+flicker noise is 2.4 % of the hold power.
+
+**Noise, a larger output load.** Hold noise of a one-stage OTA is kT/C of its load times the excess
+noise factor, and settle at ss_hot had a margin of about 20. A cap_mim_m3_1 of 22 um by 22 um
+(about 1 pF) from each OTA output to vss gave 184.8 uVrms at fs_hot, settle 0.0288 % at ss_hot,
+function 0.658 mV (fs_hot, VICM 1.05 V), every window row met, ota_ac 65.07 dB and 82.5 deg or
+more at all five corners. 31 um by 31 um (about 2 pF) gave 159.2 uVrms, but settle 0.335 %,
+because slewing the larger load at 60 uA takes most of the 40 ns. 150 uVrms needs close to 3 pF
+per side, which the slew current can't settle. Not adopted.
+
+**Noise, the tail current doubled.** The excess factor falls with the pair's gm against that of the
+folding node, and 1.24 mW of the power limit was unused. The tail went to twice its current (M1 W
+= 256, M2 W = 512, M3 W = 96, M4 W = 24 um), the pair to W = 320 um, Msink and Mcm to W = 109 um
+at their density, and Cs to 49.5 um by 49.5 um (4.9 pF) to hold beta. Noise at fs_hot was 127.4
+uVrms, which meets the stretch row, with settle 0.0267 % (ss_hot), every window row met, ota_ac
+66.95 dB and 67.1 deg, pm_tail 67.0 deg, pm_ota 67.3 deg, pm_cmfb 75.4 deg and power 1.062 mW. But
+function missed by 25.6 mV at ss_cold, VICM 1.05 V: after start-up the output common mode sat at
+1.58 V and came down by only 0.1 to 0.2 V a cycle, so the first held level was clipped. The cause
+in the CMFB and tail at start-up was not traced, and the startup bench, which runs at VICM 0.9 V
+only, met (3 cycles). Not adopted.
+
+**Offset, a larger pair with a larger Cs.** Four times the pair's area halves its part per Pelgrom,
+and Cs must grow with the pair's gate capacitance to hold beta (60 um by 60 um, 7.2 pF). VCMI was
+set from the window bench at fs_hot and ss_cold for each shape. W = 640, L = 0.75 um left no VCMI
+that meets both M9 and the tail (M9 -0.013 V); W = 320, L = 1.5 um gave 1.550 mV at VCMI 0.523 V;
+W = 440, L = 1.1 um gave 1.417 mV at VCMI 0.5685 V, which meets the stretch row, with M9 and the
+tail at 0.08 mV and 0.5 mV of window margin. There function rose from 0.37 to 1.49 mV at fs_hot
+(a gain error of 0.27 % whose cause was not traced), settle was 0.00496 %, ota_ac 67.59 dB and
+76.8 deg, noise 192.5 uVrms. Not run on it: window at tt, ss_hot and ff_cold, cm_shift, sfdr,
+startup, the loop benches, the extracted layout. Not adopted: the extracted core's window figures
+differ from the schematic's by several mV, more than the margin left, and the pair would need a
+drawn layout of four times the area.
+
 ## Model bench
 
 **Feedback factor from the bench's keepers.** The first model bench took beta as the ratio of the
@@ -314,3 +351,14 @@ capacitors were: with Cs drawn at a quarter of its area (the planted fault) it s
 ota_ac now prints beta as the top plates' differential response to the outputs' at 1 MHz, above
 the paths' corners and far below crossover: 0.847 at tt (`signoff sim signoff/tamsa.toml model
 --corner tt`, extracted core).
+
+## Benches, common-mode shift
+
+**Reference sample during start-up at ss_cold.** The cmshift bench takes its first held sample at
+VICM 0.90 V, the reference of the shift, 548 ns after the start of its 20 ns supply ramp. At
+ss_cold x is still falling there (1.477 V, so vdd - x is 0.22 V, under the tail's compliance) and
+settles near 1.19 V only after about 1.2 us, so the bench's figure carries start-up settling. The
+same bench with its inputs 1 us later (compare/cmshift_settled.sp, in `make compare`) gives 0.005
+mV without mismatch at ss_cold against the bench's 0.295 mV (tail from its schematic). Not
+changed in CI: the later inputs would add about 8 cycles to each of the bench's 85 runs, and the
+row is met with the settling included (0.459 mV worst of 40 samples, CI run).
