@@ -321,10 +321,11 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV.
 
 
-Review of the model
--------------------
+Review of the model and the tail comparison
+-------------------------------------------
 
-Cases found while the real-number model was fitted to the transistors. Figures from
+Cases found while the real-number model was fitted to the transistors and while the low-voltage
+tail was compared with a plain tail (``make compare``). Figures from
 ``signoff sim signoff/tamsa.toml model --corner CORNER`` (tamsa_ota and tamsa_lvtail extracted).
 
 .. list-table::
@@ -365,3 +366,14 @@ Cases found while the real-number model was fitted to the transistors. Figures f
        the model's.
      - model, tt: ACM -0.025 mV/V (0.004 mV over 150 mV) against cm_shift_nominal 0.082 mV at
        tt (``signoff sim signoff/tamsa.toml cmshift --corner tt``).
+   * - M4
+     - The cmshift bench takes its reference sample 548 ns after the start of the supply ramp,
+       while x is still settling at ss_cold (vdd - x 0.22 V), so its figure there carries
+       start-up settling as well as the common-mode shift.
+     - moderate
+     - None in CI: later inputs would add about 8 cycles to each of the bench's 85 runs. The row
+       is met with the settling included, and the datasheet says that the ss_cold figures
+       include it.
+     - make compare (tail from its schematic): without mismatch at ss_cold 0.295 mV from the
+       cmshift bench, 0.005 mV with the inputs 1 us later (compare/cmshift_settled.sp); CI run
+       cm_shift 0.459 mV at ss_cold, worst of 40 samples.

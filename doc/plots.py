@@ -6,6 +6,7 @@ A bench's run is DIR/BENCH, and its command the text of DIR/BENCH.done that `mak
 """
 import argparse
 import re
+import textwrap
 import sys
 from pathlib import Path
 
@@ -156,6 +157,10 @@ def vicm_color(case):
     return VICM_COLORS[level]
 
 
+# characters of a caption line at its font size across the figure
+CAPTION_WIDTH = 135
+
+
 def figure(**options):
     fig = plt.figure(figsize=SIZE, dpi=DPI)
     fig.set_layout_engine("constrained", **options)
@@ -163,6 +168,7 @@ def figure(**options):
 
 
 def save(fig, name, caption):
+    caption = "\n".join(textwrap.fill(line, CAPTION_WIDTH) for line in caption.split("\n"))
     fig.text(0.5, 0.0, caption, ha="center", va="bottom", fontsize=6, color="0.3")
     lines = caption.count("\n") + 1
     fig.get_layout_engine().set(rect=(0, 0.025 * lines, 1, 1 - 0.025 * lines))
