@@ -37,6 +37,11 @@ CONDITIONS = {
     "offset_sigma_stretch": "zero input, 40 fixed-seed mismatch samples, tt",
 }
 
+# where a cell's configuration runs a row of the same name under other conditions
+CELL_CONDITIONS = {
+    ("tamsa_ota", "pm_ota"): "ota_ac, hold loop with the real CMFB, bias and tail, VICM 0.9 V",
+}
+
 MODEL_FIGURES = [
     ("tau_ns", "settling time constant", "ns"),
     ("slew_v_us", "slew rate, differential", "V/us"),
@@ -87,14 +92,14 @@ def characteristics(values, run):
                 label += " (stretch)"
             where = view if row["name"] != "model" else "model against the extracted core"
             if not found:
-                lines.append(f"| {label} | {CONDITIONS.get(row['name'], '')} | | not run | | "
+                lines.append(f"| {label} | {CELL_CONDITIONS.get((name, row['name']), CONDITIONS.get(row['name'], ''))} | | not run | | "
                              f"{row.get('unit', '')} | {limit(row)} | {where} |")
                 continue
             typ = number(found["tt"]) if "tt" in found else ""
             spread = len(found) > 1
             low = number(min(found.values())) if spread else ""
             high = number(max(found.values())) if spread else ""
-            lines.append(f"| {label} | {CONDITIONS.get(row['name'], '')} | {low} | {typ} | {high} | "
+            lines.append(f"| {label} | {CELL_CONDITIONS.get((name, row['name']), CONDITIONS.get(row['name'], ''))} | {low} | {typ} | {high} | "
                          f"{row.get('unit', '')} | {limit(row)} | {where} |")
     return lines + ["", f"Figures from {run}. Min and max are over the corners that the row runs at, "
                         "each corner's figure being its worst over the row's common-mode ends and "

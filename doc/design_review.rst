@@ -313,9 +313,11 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        0.75 V, under the tail's 0.35 V, and the tail's amplifier device M5 leaves saturation at
        vdd - x = 0.25 V.
      - serious
-     - None yet: no fixed VCMI serves both sf_cold and fs_hot; a VCMI that follows the pair's
-       abs(VGS), or a tail amplifier with room at both ends, is needed. Listed in signoff/pending
-       (crossings).
+     - None yet: no fixed VCMI serves both sf_cold and fs_hot, and at sf_cold itself the top
+       plates' drop after hold (to -0.078 V at VICM 1.05 V) binds window_top against window_tail.
+       Three attempts on schematic copies (doc/failures.md, Crossings) did not mend it without
+       breaking a row. It needs the pair's abs(VGS) at sf_cold lowered or that drop reduced, and
+       a buffered reference that follows the pair. Listed in signoff/pending (crossings).
      - make crossings: tail_rout 2.85 x, tail_headroom -0.003 V at sf_cold_1v7; window there
        (``signoff sim crossings/tamsa_crossings.toml window --corner sf_cold_1v7``): window_tail
        -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV.
@@ -346,7 +348,8 @@ tail was compared with a plain tail (``make compare``). Figures from
      - ota_ac prints beta as the top plates' differential response to the outputs' at 1 MHz,
        above the keepers' corners and far below crossover; the model bench reads it there.
      - model, tt: beta 0.847, loop gain A beta 65.3 dB, err_mv 0.094 mV. The planted fault
-       sampler_cs_quarter (Cs at 17.5 um on a side) fails model_ktc in the CI run.
+       sampler_cs_quarter (Cs at 17.5 um on a side) fails model_ktc in the CI run of 8bb5b13:
+       151.3 uVrms against 100, with Cs 0.623 pF and beta 0.581.
    * - M2
      - The model is one slew rate and one time constant. The time constant is fitted to the
        error between 1 % and 0.01 % of the settle bench's step, where a slower part of the
@@ -355,7 +358,7 @@ tail was compared with a plain tail (``make compare``). Figures from
      - None: the model's held samples at 40 ns stay within the model row, and its settling
        figure is printed beside the transistors' (model_settle against settle).
      - model, ss_hot: tau 4.93 ns, model_settle 0.022 % against the transistors' 0.0093 %
-       (settle, CI run), err_mv 0.345 mV, the largest of the five corners.
+       (settle, CI run), err_mv 0.353 mV, the largest of the five corners.
    * - M3
      - The model's common-mode gain is one slope, taken from the zero-input samples of the
        cmshift bench, so the level-dependent part of the common-mode shift (the cmshift bench's

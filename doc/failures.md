@@ -282,6 +282,32 @@ tail's compliance at ss_cold and M9 at fs_hot (0.011 V and 0.005 V of margin): s
 about 0.05 V lower, which M9 at fs_hot can't give. Not mended: a VCMI that follows the pair's
 abs(VGS), or a tail amplifier with room at both ends of x, is a change of the plan's fixed VCMI.
 
+**A second bound at sf, 1.7 V, -40 C.** Three attempts on schematic copies (every block from its
+schematic, `--schematic --samples 0`; on the schematic the crossing gives tail_rout 3.28 x,
+tail_headroom 0.00003 V, window_tail -0.043 V and window_top 0.022 V) showed that sf_cold has a
+bound of its own besides M9 at fs_hot. After phi2 falls the output common mode drops by 0.31 V
+while the flip switch is still on, and the floating top plates and x follow until phi1e closes: at
+VICM 1.05 V the top plates reach -0.078 V, 0.41 V under their hold level. With VCMI at 0.495 V
+the crossing gives window_tail 0.001 V (VICM 0.75 V) and window_top -0.022 V (VICM 1.05 V), both
+moving one for one with VCMI, so no top-plate reference serves sf_cold while the pair keeps its
+abs(VGS) of about 0.77 V there.
+- M1 and M2 at L = 0.44 um with the mirror load at W = 108, L = 0.75 um: tail_rout 20.98 x,
+  tail_headroom 0.053 V and saturation 0.067 V at the crossing, every tail and window row met at
+  the five corners, but window_tail still -0.046 V at the crossing, window_m9 1.5 mV and window_m8
+  6 mV at fs_hot, and op_tailloop 8.77 mV at fs_hot (6.53 before).
+- A top-plate reference from a replica of the pair in the bias cell, one abs(VGS) below a
+  resistor from vdd: window_tail 0.141 V but window_top -0.153 V at the crossing, and window_top
+  -0.058 V at ss_cold.
+- The pair at twice its width (W = 320 um) with a reference halfway between the pin and the
+  replica, and the first attempt's tail: every tail and window row met at the crossing (window_tail
+  0.020 V, window_top 0.086 V) and at the five corners, but cm_shift_nominal 10.1 mV at fs_hot,
+  because the network's 10 kohm of source resistance lets the input's common-mode step move the
+  reference (1.29 mV at 200 uA in the network, 0.22 mV with a MIM capacitor added on it), beta
+  0.789 at tt, power 0.806 mW, and M8 at 9 mV at fs_hot.
+Not mended. The crossing needs the pair's abs(VGS) at sf_cold to fall, or the top plates' drop
+after hold to shrink, and a reference that follows the pair at the pin's impedance, which is a
+buffered block of its own and a change of the plan's fixed VCMI pin.
+
 ## Stretch rows
 
 **Noise.** The hold configuration gives 230 of the 238 uVrms at fs_hot (track 61 uVrms). ngspice's
