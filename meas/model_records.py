@@ -3,20 +3,14 @@ import argparse
 import numpy as np
 
 from record import MeasError, emit, main, read_table
-from sfdr import sfdr_db
+from sfdr import power_spectrum, sfdr_db
 
 COLUMNS = ["start", "vid", "vic", "vod"]
 
 
 def sndr_db(samples, tone_bin):
     """Carrier over every other bin but DC, from a one-sided unwindowed power spectrum."""
-    samples = np.asarray(samples, dtype=float)
-    count = len(samples)
-    if count < 8 or count % 2:
-        raise MeasError(f"{count} samples; an even record of at least 8 is needed")
-    if not 0 < tone_bin < count // 2:
-        raise MeasError(f"tone bin {tone_bin} is not inside 1..{count // 2 - 1}")
-    power = np.abs(np.fft.rfft(samples)) ** 2
+    power = power_spectrum(samples, tone_bin)
     power[1:-1] *= 2
     rest = power[1:].sum() - power[tone_bin]
     if rest <= 0:

@@ -6,15 +6,20 @@ import numpy as np
 from record import MeasError, emit, held, main, read_table, run_folder, supply
 
 
-def sfdr_db(samples, tone_bin):
-    """Carrier over the largest other bin, DC excluded, from an unwindowed FFT."""
+def power_spectrum(samples, tone_bin):
+    """Unwindowed FFT power of an even record, bins 0 to count/2, with the tone bin checked."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 8 or count % 2:
         raise MeasError(f"{count} samples; an even record of at least 8 is needed")
     if not 0 < tone_bin < count // 2:
         raise MeasError(f"tone bin {tone_bin} is not inside 1..{count // 2 - 1}")
-    power = np.abs(np.fft.rfft(samples)) ** 2
+    return np.abs(np.fft.rfft(samples)) ** 2
+
+
+def sfdr_db(samples, tone_bin):
+    """Carrier over the largest other bin, DC excluded, from an unwindowed FFT."""
+    power = power_spectrum(samples, tone_bin)
     carrier = power[tone_bin]
     spurs = np.delete(power, [0, tone_bin])
     if carrier <= 0 or carrier < spurs.max():
