@@ -42,7 +42,8 @@ fixed-seed mismatch samples at tt (common-mode shift at ss_cold too).
   in ota_ac and the loop gains to files): tamsa_ota and tamsa_lvtail extracted from their
   layouts (capacitance only), the sampler, CMFB and bias from their schematics with estimated
   wire loads. Its transistor figures equal those of the earlier CI run of 2a2b510 that the
-  design review cites.
+  design review cites, and a CI run of commit 1ae5bba (the SFDR and SNDR code sharing one
+  spectrum routine, documents) gave values identical to it.
 
 The model column comes from the model bench of the same CI run, at tt: the model's parameters are
 taken from short runs of the extracted core there, and the real-number model then runs in Icarus.
