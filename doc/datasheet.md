@@ -210,8 +210,8 @@ tail moves it by 11 to 16 %, and it cuts the worst sample's common-mode shift by
 The offset, which the tail does not set, is unchanged. The cmshift bench takes its reference
 sample 548 ns after the start of the supply ramp, while x is still settling at ss_cold (vdd - x
 is 0.22 V there, below the tail's compliance). Its figure at ss_cold therefore carries start-up
-settling, which the low-voltage tail's slower loop makes larger: with the inputs 1 us later the
-shift without mismatch falls to 0.005 mV. The mismatch samples were not rerun that way, so the
+settling, which is larger with the low-voltage tail than with the plain one: with the inputs 1 us
+later the shift without mismatch falls to 0.005 mV, against 0.011 mV for the plain tail. The mismatch samples were not rerun that way, so the
 cm_shift figures at ss_cold, here and in the characteristics, include that settling.
 
 ## Plots
