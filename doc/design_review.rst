@@ -380,3 +380,14 @@ tail was compared with a plain tail (``make compare``). Figures from
      - make compare (tail from its schematic): without mismatch at ss_cold 0.295 mV from the
        cmshift bench, 0.005 mV with the inputs 1 us later (compare/cmshift_settled.sp); CI run
        cm_shift 0.459 mV at ss_cold, worst of 40 samples.
+   * - M5
+     - The startup bench ran at VICM 0.9 V only. In a trial circuit of the noise attempts (tail
+       current doubled, doc/failures.md) the output common mode stuck near the rail after start-up
+       at ss_cold and VICM 1.05 V, which only the function bench showed.
+     - moderate
+     - Own rows startup_span and boot_start_span run the startup bench at VICM 0.75 and 1.05 V at
+       every corner.
+     - ``signoff sim signoff/tamsa.toml startup --corner tt,ss_cold,ss_hot,ff_cold,fs_hot --at
+       vicm=0.75,1.05`` (extracted core): cycles 3 at worst (ss_hot, fs_hot), boot_cycles 3
+       (ff_cold), as at VICM 0.9 V.
+
