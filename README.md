@@ -38,12 +38,14 @@ fixed-seed mismatch samples at tt (common-mode shift at ss_cold too).
   `signoff sim signoff/tamsa_ota.toml ota_ac --schematic`: every block from its xschem netlist
   with estimated wire loads.
 - extracted core: the CI run (`.ci/run`, `signoff run` of each configuration in `signoff/`) of
-  commit 8bb5b13, whose circuit is that of bf30639 (its benches print more, the feedback factor
-  in ota_ac and the loop gains to files): tamsa_ota and tamsa_lvtail extracted from their
-  layouts (capacitance only), the sampler, CMFB and bias from their schematics with estimated
-  wire loads. Its transistor figures equal those of the earlier CI run of 2a2b510 that the
-  design review cites, and a CI run of commit 1ae5bba (the SFDR and SNDR code sharing one
-  spectrum routine, documents) gave values identical to it.
+  commit 8f86cf6, whose circuit is that of bf30639 (its benches print more, the feedback factor
+  in ota_ac and the loop gains to files, and two own rows run the startup bench at both ends of
+  the common-mode span): tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance
+  only), the sampler, CMFB and bias from their schematics with estimated wire loads. The figures
+  of the rows that the earlier CI run of 2a2b510 had, which the design review cites, are
+  identical in it.
+
+"not run" in the schematic column marks a row added after the schematic run.
 
 The model column comes from the model bench of the same CI run, at tt: the model's parameters are
 taken from short runs of the extracted core there, and the real-number model then runs in Icarus.
@@ -99,6 +101,8 @@ The project's own rows:
 | op_dmloop | at most 5 mV | 6.534, fs_hot vicm=1.05 | 11.93, fs_hot vicm=1.05 | - |
 | op_cmloop | at most 5 mV | 6.534, fs_hot vicm=1.05 | 11.93, fs_hot vicm=1.05 | - |
 | op_tailloop | at most 5 mV | 6.534, fs_hot vicm=1.05 | 11.93, fs_hot vicm=1.05 | - |
+| startup_span | at most 20 cycles | not run | 3, ss_hot vicm=1.05 | - |
+| boot_start_span | at most 3 cycles | not run | 3, ff_cold vicm=1.05 | - |
 | ron_input | at most 40 ohm | 32.83, ss_hot | 32.83, ss_hot | - |
 | ron_flip | at most 200 ohm | 96.22, ss_hot | 96.22, ss_hot | - |
 | ota_gain | at least 60 dB | 65.16, fs_hot | 64.94, fs_hot | - |

@@ -122,7 +122,7 @@ the track and hold configurations with kT/C added, because ngspice has no period
 | magnitude of the drawn tail's output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, extracted | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 23.82 | 55.8 | 83.18 | x | at least 10 x | tamsa_lvtail extracted |
 | drawn tail's current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, extracted | vdd - x from 0.6 V down to 0.25 V | 0.02724 | 0.06647 | 0.1902 | % | at most 2 % | tamsa_lvtail extracted |
 
-Figures from the CI run (`.ci/run`) of commit 8bb5b13. Min and max are over the corners that the row runs at, each corner's figure being its worst over the row's common-mode ends and mismatch samples; typ is tt's.
+Figures from the CI run (`.ci/run`) of commit 8f86cf6. Min and max are over the corners that the row runs at, each corner's figure being its worst over the row's common-mode ends and mismatch samples; typ is tt's.
 <!-- characteristics: end -->
 
 Two rows are missed. Noise (a stretch row) is dominated by the OTA's folding and CMFB sinks, and
