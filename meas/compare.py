@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from record import MeasError, at, emit, held, hold_starts, main, read_table, run_folder, supply
+from record import HOLD_DELAY, MeasError, at, emit, held, hold_starts, main, read_table, run_folder, supply
 
 CURRENT_COLUMNS = ["time", "phi2", "m2_id", "m1_id", "m2_vsd", "m1_vsd"]
 SPAN_COLUMNS = ["time", "phi2", "phi1e", "vid", "vod", "vic", "m2_id", "m2_vsd"]
 MODES = {0.75: "075", 0.90: "090", 1.05: "105"}
-HOLD_DELAY = 40e-9
 VARIANTS = {"lvtail": "low-voltage tail", "plain": "plain tail"}
 CURRENT_TOLERANCE_PCT = 2.0
 SCHEMATIC_CELLS = {"tamsa_sampler", "tamsa_lvtail", "tamsa_cmfb", "tamsa_bias"}

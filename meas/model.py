@@ -5,7 +5,8 @@ import subprocess
 
 import numpy as np
 
-from record import MeasError, at, crossings, emit, held, main, read_table, run_folder, supply
+from record import (MeasError, at, command_inputs, crossings, emit, held, main, read_table, run_folder,
+                    run_ngspice, supply)
 from tailloop import logical_lines
 
 BOLTZMANN = 1.380649e-23
@@ -21,41 +22,12 @@ MODEL_STEP = 10e-12
 SAMPLER = "tamsa_sampler"
 SAMPLING_PORT = "top"
 CELL_INCLUDE = re.compile(r"(?i)^\.include\s+build/netlist/\S+\.spice\s*$")
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 COLUMNS = ["time", "phi2", "phi1e", "vid", "vod"]
-
-
-def environment():
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasError(f"{' and '.join(missing)} not set")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-
-
-def ngspice(folder, name, text):
-    """Run one deck in its own folder; the figures it printed, by name."""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                              timeout=1800)
-    except subprocess.TimeoutExpired:
-        raise MeasError(f"{name}: ngspice timed out")
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    errors = [line.strip() for line in log.splitlines() if re.match(r"(?i)^\s*error", line)]
-    if done.returncode != 0 or errors:
-        raise MeasError(f"{name}: ngspice failed: {' | '.join(errors[:3]) or done.returncode}")
-    return dict(match.groups() for match in map(FIGURE.match, log.splitlines()) if match)
 
 
 def bench_deck(bench, params):
     """A bench deck with the corner's header and cells, its own cell includes dropped."""
-    header, netlist = environment()
+    header, netlist = command_inputs()
     root = os.getcwd()
     with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
         lines = handle.read().splitlines()
@@ -77,7 +49,7 @@ def figure(figures, name, bench):
 
 def sampling_capacitance(folder):
     """Cs of one side, from the sampler's capacitors on its top-plate port, by .ac at 1 MHz."""
-    header, netlist_path = environment()
+    header, netlist_path = command_inputs()
     with open(netlist_path) as handle:
         lines = logical_lines(handle.read())
     start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{SAMPLER}\s", line)), None)
@@ -101,7 +73,7 @@ def sampling_capacitance(folder):
         deck.append(" ".join([f"xcs{index}", "a", "0", *words[3:]]))
     deck += ["vac a 0 dc 0 ac 1", ".control", "ac lin 1 1meg 1meg",
              "let cs = -imag(i(vac))/(2*pi*1e6)", 'echo "cs = $&cs"', ".endc", ".end"]
-    cs = figure(ngspice(folder, "cs", "\n".join(deck) + "\n"), "cs", "cs")
+    cs = figure(run_ngspice(folder, "cs", "\n".join(deck) + "\n")[1], "cs", "cs")
     if not 0.1e-12 < cs < 20e-12:
         raise MeasError(f"Cs of {cs:.4g} F is out of range")
     return cs, len(devices)
@@ -109,7 +81,7 @@ def sampling_capacitance(folder):
 
 def loop_gains(folder):
     """OTA open-loop dc gain and the feedback factor, from ota_ac."""
-    figures = ngspice(folder, "ota_ac", bench_deck("ota_ac", {"vicm": VICM0}))
+    _, figures = run_ngspice(folder, "ota_ac", bench_deck("ota_ac", {"vicm": VICM0}))
     gain_db = figure(figures, "gain_db", "ota_ac")
     beta = figure(figures, "beta", "ota_ac")
     if not 0.3 < beta < 1.0:
@@ -156,7 +128,7 @@ def fit_step(table, vdd):
 
 def step_response(folder, vdd):
     """Slew rate and time constant from the settle bench's two long holds."""
-    ngspice(folder, "settle", bench_deck("settle", {"vicm": VICM0}))
+    run_ngspice(folder, "settle", bench_deck("settle", {"vicm": VICM0}))
     slews, taus = fit_step(read_table(os.path.join(folder, "held.txt"), COLUMNS), vdd)
     if len(taus) != 2:
         raise MeasError(f"{len(taus)} long holds in the settle run, expected 2")
@@ -165,7 +137,7 @@ def step_response(folder, vdd):
 
 def common_mode(folder, vdd):
     """Zero-input held outputs at the three common modes, and the held gain at 0.9 V."""
-    ngspice(folder, "cmshift", bench_deck("cmshift", {}))
+    run_ngspice(folder, "cmshift", bench_deck("cmshift", {}))
     table = read_table(os.path.join(folder, "held.txt"), COLUMNS + ["vic"])
     samples = held(table, vdd, AFTER)
     common = np.round(at(table["time"], table["vic"], samples["sampled_at"]), 2)
@@ -185,7 +157,7 @@ def common_mode(folder, vdd):
 
 
 def transistor_run(folder, vicm):
-    ngspice(folder, "function", bench_deck("function", {"vicm": vicm}))
+    run_ngspice(folder, "function", bench_deck("function", {"vicm": vicm}))
     table = read_table(os.path.join(folder, "held.txt"), COLUMNS)
     return table
 
@@ -232,16 +204,15 @@ def compare(transistor, model, vdd):
     return np.array(errors)
 
 
-def settle_error(slew, tau, step=1.0, start=0.0):
-    """Error of the model 40 ns into hold, in % of a step from -step/2 to +step/2 held.
+def settle_error(slew, tau):
+    """Error of the model 40 ns into hold for the settle bench's step, in % of its 1 V.
 
-    The output starts each hold from the track's reset (start) and moves to +step/2, as in the
-    settle bench.
+    The held output steps from -0.5 to +0.5 V, and the hold starts from the track's reset at 0 V.
     """
-    distance = step / 2 - start
-    slewing = max(0.0, (abs(distance) - slew * tau) / slew)
-    remaining = min(abs(distance), slew * tau) * math.exp(-(HOLD_DELAY - slewing) / tau)
-    return 100 * remaining / step
+    distance = 0.5
+    slewing = max(0.0, (distance - slew * tau) / slew)
+    remaining = min(distance, slew * tau) * math.exp(-(HOLD_DELAY - slewing) / tau)
+    return 100 * remaining / 1.0
 
 
 def run():

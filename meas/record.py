@@ -1,10 +1,13 @@
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
 
 HOLD_DELAY = 40e-9
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class MeasError(Exception):
@@ -117,6 +120,35 @@ def run_folder():
     if not folder:
         raise MeasError("SIGNOFF_DIR is not set")
     return folder
+
+
+def command_inputs():
+    """The corner's header and the simulated cells that signoff gives a command bench."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return header, netlist
+
+
+def run_ngspice(folder, name, text):
+    """Run deck text as folder/NAME.sp, its log kept as NAME.log; the log and its figures."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                              timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise MeasError(f"{name}: ngspice timed out") from None
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = [line.strip() for line in log.splitlines() if re.match(r"(?i)^\s*error", line)]
+    if done.returncode != 0 or errors:
+        raise MeasError(f"{name}: ngspice failed: {' | '.join(errors[:3]) or done.returncode}")
+    figures = dict(match.groups() for match in map(FIGURE.match, log.splitlines()) if match)
+    return log, figures
 
 
 def emit(name, value):

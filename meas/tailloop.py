@@ -1,15 +1,12 @@
 import os
 import re
-import subprocess
-import sys
 
-from record import MeasError, main, run_folder
+from record import MeasError, command_inputs, main, run_folder, run_ngspice
 
 # the tail loop lies wholly inside tamsa_lvtail, so a copy of the cell moves all that z drives
 # (the gates of M1 and M2 and the Rc-Cc branch) onto z_gate, and the deck injects between the two
 CELL = "tamsa_lvtail"
 NET = "z"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def logical_lines(text):
@@ -59,10 +56,7 @@ def open_cell(netlist, cell=CELL, net=NET):
 
 def run():
     folder = run_folder()
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    if not netlist_path or not header_path:
-        raise MeasError("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set")
+    header_path, netlist_path = command_inputs()
     with open(netlist_path) as handle:
         netlist = handle.read()
     cell, moved = open_cell(netlist)
@@ -76,17 +70,7 @@ def run():
     vicm = os.environ.get("SIGNOFF_VICM")
     params = [f".param vicm={vicm}"] if vicm else []
     text = "\n".join([deck[0], f".include {header_path}", f".include {netlist_path}", cell, *[line for line in body if line.strip().lower() != ".end"], *params, ".end"])
-    path = os.path.join(folder, "tailloop_run.sp")
-    with open(path, "w") as handle:
-        handle.write(text + "\n")
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, "tailloop_run.log"), "w") as handle:
-        handle.write(log)
-    errors = [line for line in log.splitlines() if re.match(r"(?i)^\s*error", line)]
-    if done.returncode != 0 or errors:
-        raise MeasError(f"ngspice failed: {' | '.join(errors[:3]) or done.returncode}")
-    figures = dict(match.groups() for match in map(FIGURE.match, log.splitlines()) if match)
+    _, figures = run_ngspice(folder, "tailloop_run", text + "\n")
     for name in ("pm_deg", "pm_hold_deg", "pm_track_deg", "op_err_mv", "gain_hold_db"):
         if name not in figures:
             raise MeasError(f"ngspice printed no {name}")

@@ -1,9 +1,7 @@
 import os
 import re
-import subprocess
-import sys
 
-from record import MeasError, emit, main, run_folder, supply
+from record import MeasError, command_inputs, emit, main, run_folder, run_ngspice, supply
 from tailloop import logical_lines
 
 # device names inside a cell change when it is extracted, so each transistor of the schematic is
@@ -21,7 +19,6 @@ PAIR = ("xota.xmin_p", "xota.xmin_n")
 SAFETY = 0.05
 TAIL_COMPLIANCE = 0.25 + 0.1
 TOP_FLOOR = -0.1
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 PROBE = re.compile(r"^sat\s+(\S+)\s+vds\s*=\s*(\S+)\s+vdsat\s*=\s*(\S+)\s*$")
 
 
@@ -91,10 +88,7 @@ def copies(devices):
 def run():
     folder = run_folder()
     vdd = supply()
-    header = os.environ.get("SIGNOFF_HEADER")
-    simulated = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not simulated:
-        raise MeasError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, simulated = command_inputs()
     root = os.getcwd()
     with open(simulated) as handle:
         simulated_text = handle.read()
@@ -143,20 +137,7 @@ def run():
     vicm = os.environ.get("SIGNOFF_VICM")
     params = [f".param vicm={vicm}"] if vicm else []
     text = "\n".join([deck[0], f".include {header}", f".include {simulated}", *body, *params, ".end"])
-    deck_path = os.path.join(folder, "window_run.sp")
-    with open(deck_path, "w") as handle:
-        handle.write(text + "\n")
-
-    done = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True,
-                          timeout=1800)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, "window_run.log"), "w") as handle:
-        handle.write(log)
-    errors = [line for line in log.splitlines() if re.match(r"(?i)^\s*error", line)]
-    if done.returncode != 0 or errors:
-        raise MeasError(f"ngspice failed: {' | '.join(errors[:3]) or done.returncode}")
-
-    figures = dict(match.groups() for match in map(FIGURE.match, log.splitlines()) if match)
+    log, figures = run_ngspice(folder, "window_run", text + "\n")
     margins = {}
     for match in map(PROBE.match, log.splitlines()):
         if match:
