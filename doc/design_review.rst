@@ -292,8 +292,11 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        it.
      - moderate
      - None yet: three attempts (M9 at 20 uA, a capacitor from x to y, a degenerated amplifier)
-       recorded in doc/failures.md each lost the track margin or settled worse. The differential
-       settling holds.
+       recorded in doc/failures.md each lost the track margin or settled worse. A fourth series
+       (M9 current, capacitance from x to vss and to y, Cc, faster CMFB sinks) traced the figure
+       to the hold-start step of the common mode, beta (VOCM - VICM), settled by the tail loop and
+       the output common-mode loop with about 14 ns each at fs_hot; none settled within 5 mV
+       without losing a window margin or a loop margin. The differential settling holds.
      - CI run: op_dmloop, op_cmloop and op_tailloop 11.9 mV at fs_hot and 10.0 mV at ss_hot,
        VICM 1.05 V (pending); settle 0.0093 % (ss_hot, 1.05 V) at worst.
    * - D4

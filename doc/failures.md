@@ -221,6 +221,48 @@ on an extracted netlist where the sources carried no diffusion, but the drawn pa
 about 100 MHz. The op rows stay on the pending list; with M1 and M2 at 0.6 um (below) the figure is
 11.9 mV.
 
+**Hold-start kick, a fourth series.** The waveforms of dmloop's deck at fs_hot and VICM 1.05 V on
+the extracted core (one run with x, y, z and s written out) show where the 11.9 mV comes from. At
+hold start the top plates fall from VCMI (0.54 V) to 0.26 V, beta times the difference between VICM
+and the output common mode, and x follows from 0.81 to 0.56 V. M5 turns off, y slews from 0.80 V
+at about 6.5 mV/ns and reaches x only near the held-sample instant, and z rises by 45 mV, which cuts
+M2 with M1; x and the output common mode then dip and recover with a time constant near 14 ns,
+which is both the tail loop's (11.3 MHz hold crossover at fs_hot) and the output common-mode loop's
+(11.2 MHz in hold at fs_hot, cmloop in the CI run of 8f86cf6). At 40 ns about 6 % of the kick is
+left. A fourth series of attempts, each at fs_hot and VICM 1.05 V (op error of dmloop's deck;
+tailloop's track margin at ff_cold and VICM 0.75 V and hold margin at fs_hot), on the extracted
+netlists with the tail's devices edited in a copy of each deck:
+
+| change | op error, mV | track margin, ff_cold | hold margin, fs_hot |
+|---|---|---|---|
+| none | 11.93 | 54.9 deg | 57.3 deg |
+| M9 at 20 uA | 6.70 | 42.2 deg | |
+| M9 at 30 uA | 3.00, x rising by 5 mV/ns there | 32.2 deg | |
+| M9 at 20 uA, Cc 1.4 pF | 22.5 | | |
+| Cc returned to vdd in place of y | 18.8 | | |
+| 1, 3, 3.9, 5.8 pF from x to vss | 11.6, 5.36, 1.02, 7.78 (tailloop's deck 11.6, 6.32, 7.23, 7.77) | 57.0 to 65.7 deg | 66.3 to 85.7 deg |
+| M9 at 20 uA, 2 pF from x | 8.09 | 52.4 deg | 78.1 deg |
+| M9 at 30 and 40 uA, 3 pF from x | 4.53, 3.83 | 54.1, 52.4 deg | 88.6, 90.0 deg |
+| Cc 0.35 pF, 3 pF from x | 0.52 (tailloop's deck 4.22) | 29.2 deg | 59.6 deg |
+| 3 and 5 pF from x to y, 3 pF from x to y and to vss | 6.4, 18.5, 13.8 (tailloop's deck 29.3, 30.0, 27.1) | 23.2, 19.2, 27.8 deg | 25.1, 20.4, 45.5 deg |
+| the CMFB sinks at L = 1 um, W halved (a faster common-mode loop); with 3 pF from x | 4.71; 8.55 | 57.8; 62.9 deg | 60.1; 74.1 deg |
+
+Written out (x against its operating point, 4 to 40 ns into hold), the readings under 5 mV are of
+three kinds. M9 at 30 uA alone (5.2 mV/ns at the instant), 3.9 pF from x (1.2 mV/ns) and the
+faster common-mode loop (1.5 mV/ns) catch a swing of 38 to 114 mV as it crosses, and dmloop's and
+tailloop's decks then differ by up to 6 mV. M9 at 30 and 40 uA with 3 pF from x leave 4.5 and
+3.8 mV moving by 0.3 to 0.5 mV/ns, a margin of 10 to 25 %. Cc at 0.35 pF with 3 pF from x settles
+(0.52 mV, 0.05 mV/ns) but leaves 29.2 deg in track at ff_cold, under the 45 deg of pm_tail.
+On schematic copies (every block from its schematic, `--schematic --samples 0`)
+the costs elsewhere show: M9 at 30 uA with 3 pF from x gave 2.46 mV but window_m9 -0.013 V,
+window_m8 -0.029 V, saturation 0.021 V at fs_hot and 39.3 deg of tail margin at ss_cold; 3 pF from
+x alone gave 4.52 mV (dmloop) and 4.99 mV (tailloop) with every margin met; the amplifier scaled
+three or two times at equal current densities (M9, M5 and M6, M7 and M8) with 3 pF from x kept the
+window but left 12.4 and 34.4 deg in track at ff_cold (50.2 deg with Cc at 1 pF, then 9.87 mV), and
+the hold loops found no crossover at fs_hot. The kick is the hold common mode's own step, beta
+(VOCM - VICM) in the plan's window, and both loops that settle it would need to be about 1.5 times
+faster in hold at fs_hot; no change to the tail alone gave that. None adopted.
+
 **Mirror margin on the drawn tail.** With the tail drawn, M8 kept 47 mV of VDS - VDSsat at fs_hot
 and VICM 1.05 V (rows saturation and window_m8 missed in the CI run), 6 mV less than on the
 schematic: the layout draws M7 and M8 as four 3 um fingers where the schematic had two of 6 um.
