@@ -324,6 +324,20 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - make crossings: tail_rout 2.85 x, tail_headroom -0.003 V at sf_cold_1v7; window there
        (``signoff sim crossings/tamsa_crossings.toml window --corner sf_cold_1v7``): window_tail
        -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV.
+   * - D6
+     - The output common mode in hold sits 14 to 71 mV under vocm (0.85 V) and falls with VICM:
+       0.834 and 0.805 V at tt (VICM 0.75 and 1.05 V), 0.779 V at fs_hot and 1.05 V. A
+       full-scale output then reaches 0.53 V per side against the plan's 0.6 V, and the hold
+       common mode of the window, and with it the hold-start step of D3, is up to 0.06 V lower
+       than the plan's formula gives.
+     - moderate
+     - None yet: at fs_hot and 1.05 V, cmfb sits 26 mV under vbcm (the CMFB sinks take less
+       current in hold than vbcm sets) and 45 mV come from the switched-capacitor level shift.
+       Raising the output common mode raises x by as much, which the tail's compliance at
+       ss_cold and VICM 0.75 V (0.011 V of margin) does not leave without a new VCMI. Stated in
+       the datasheet (Output common mode).
+     - CI run of 9298a85: op_hold_ocm and op_hold_cmfb printed by dmloop at every corner and both
+       ends; function and settle hold at every point (0.79 mV and 0.0093 % at worst).
 
 
 Review of the model and the tail comparison

@@ -52,7 +52,7 @@ would otherwise give.
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | |
 | vinp, vinn | analog input | differential input, 1 Vpp differential full scale, common mode 0.75 to 1.05 V |
-| voutp, voutn | analog output | held output, common mode set by vocm, 1 pF load per side |
+| voutp, voutn | analog output | held output, 1 pF load per side; common mode in hold 14 to 71 mV under vocm (Output common mode) |
 | phi1 | clock | track phase |
 | phi1e | clock | early track phase, opens the top plates (the sampling instant) |
 | phi2 | clock | hold phase |
@@ -128,6 +128,28 @@ Figures from the CI run (`.ci/run`) of commit 8f86cf6. Min and max are over the 
 Two rows are missed. Noise (a stretch row) is dominated by the OTA's folding and CMFB sinks, and
 offset sigma meets its binding limit of 2.5 mV but not the 1.5 mV stretch. The project's own rows,
 each at each corner, are in the corner table of the repository (Rows at each corner).
+
+### Output common mode
+
+The output common mode in hold sits under vocm (0.85 V) and moves with the input common mode. The
+figures are the hold operating points that the dmloop bench prints, 40 ns into hold after 30
+cycles (CI run of 9298a85, tamsa_ota and tamsa_lvtail extracted):
+
+| corner | VICM 0.75 V | VICM 1.05 V | unit |
+|---|---|---|---|
+| tt | 0.834 | 0.805 | V |
+| ss_cold | 0.836 | 0.814 | V |
+| ss_hot | 0.830 | 0.788 | V |
+| ff_cold | 0.833 | 0.820 | V |
+| fs_hot | 0.821 | 0.779 | V |
+
+With a full-scale output of 0.25 V per side about that level, the low side reaches 0.53 V at
+fs_hot and VICM 1.05 V and 0.58 V at tt and VICM 0.75 V, under the 0.6 V of the plan's swing per
+side; the held samples still meet the function and settle rows there. At fs_hot and VICM 1.05 V,
+cmfb sits 26 mV under vbcm (the CMFB sinks need less current in hold than vbcm gives them); the
+other 45 mV come from the switched-capacitor level shift. Not corrected: raising the hold common
+mode raises x by as much, which the tail's compliance at ss_cold and VICM 0.75 V (11 mV of margin)
+does not have without a new VCMI.
 
 ## Model
 
