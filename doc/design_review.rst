@@ -291,14 +291,16 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        1.05 V, where x steps by 0.25 V and the weakly inverted error amplifier slews y through
        it.
      - moderate
-     - None yet: three attempts (M9 at 20 uA, a capacitor from x to y, a degenerated amplifier)
-       recorded in doc/failures.md each lost the track margin or settled worse. A fourth series
-       (M9 current, capacitance from x to vss and to y, Cc, faster CMFB sinks) traced the figure
-       to the hold-start step of the common mode, beta (VOCM - VICM), settled by the tail loop and
-       the output common-mode loop with about 14 ns each at fs_hot; none settled within 5 mV
-       without losing a window margin or a loop margin. The differential settling holds.
-     - CI run: op_dmloop, op_cmloop and op_tailloop 11.9 mV at fs_hot and 10.0 mV at ss_hot,
-       VICM 1.05 V (pending); settle 0.0093 % (ss_hot, 1.05 V) at worst.
+     - Three attempts (M9 at 20 uA, a capacitor from x to y, a degenerated amplifier) and a
+       fourth series (M9 current up, capacitance from x to vss and to y, Cc, faster CMFB sinks)
+       each lost a margin or settled worse (doc/failures.md). Fixed the other way: the amplifier
+       at 0.3 of its current and equal current densities (M9 3 uA, M5 and M6 W = 48 um), with
+       its mirror at L = 1 um, so that the loop no longer chases the step of x and M2 keeps its
+       current through the hold; drawn.
+     - ``signoff sim signoff/tamsa.toml dmloop cmloop tailloop window tail`` at the five corners:
+       op rows 1.26 mV at worst (ss_cold, VICM 1.05 V), 0.08 mV at fs_hot (1.05 V); pm_tail
+       74.5 deg or more; window_m9 0.081 V; signoff run of ``signoff/tamsa_lvtail.toml`` PASS,
+       tail_rout 82.2 x or more.
    * - D4
      - ota_ac of signoff/tamsa_ota.toml at ss_cold fell back to ngspice's transient operating
        point and stopped on the bias's off state (iref at 217 V, x at 0.12 V, gain 14 dB, no

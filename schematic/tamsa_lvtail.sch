@@ -13,20 +13,21 @@ C {devices/ipin.sym} -400 -470 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=vbnc}
 
 T {mirror load} 0 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.5 W=12 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=1 W=7.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=m}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {W=12 L=0.5 nf=4: four 3 um fingers as drawn, so
-VDSsat stays 50 mV under |VGS(M2)| at fs_hot (0.25 V);
-at L=0.35 the diode fell to 33 mV and the mirror failed} -60 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=0.5 W=12 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=7.2 L=1 nf=4: four 1.8 um fingers, the current density
+of the first cut's 12/0.5 at 5 uA, so VDSsat stays 50 mV under
+|VGS(M2)| at fs_hot. At L=0.5 and 1.5 uA the mirror's VDS
+mismatch left y 9 mV from x and the Rout ratio 13 at fs_hot} -60 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=1 W=7.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=m}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=z}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
-T {W=12 L=0.5 nf=4: matches M7} 240 -255 0 0 0.2 0.2 {}
+T {W=7.2 L=1 nf=4: matches M7} 240 -255 0 0 0.2 0.2 {}
 
 T {reference and output} 600 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.6 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -47,26 +48,29 @@ and 0.25 V at fs_hot (vdd - x = 0.4 V); at L=0.5 the drawn
 M8 kept only 47 mV of VDS - VDSsat at fs_hot} 840 -255 0 0 0.2 0.2 {}
 
 T {error amplifier} 0 -110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=48 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l17 lab=m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=y}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l19 lab=s}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l20 lab=vss}
-T {W=160 L=0.5 nf=16: weak inversion, so that s
-sits high enough for M9 at the lowest x (fs_hot)} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W=48 L=0.5 nf=16: weak inversion at 1.5 uA, the density
+of the first cut's 160 um at 5 uA, so that s sits high
+enough for M9 at the lowest x (fs_hot)} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=48 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l21 lab=z}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l22 lab=x}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l23 lab=s}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
-T {W=160 L=0.5 nf=16: matches M6} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=48 L=0.5 nf=16: matches M6} 240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=2.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 270 0 1 {name=l25 lab=s}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 170 330 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 170 300 0 1 {name=l28 lab=vss}
-T {W=8 L=1 nf=2: half an N unit, 10 uA; less current
-starves the loop, so x settles late in hold} 90 345 0 0 0.2 0.2 {}
+T {W=2.4 L=1 nf=2: 3 uA at tt, the amplifier scaled to 0.3 at
+equal densities. y then slews at about 4 mV/ns, and the loop no
+longer chases the 0.27 V step of x at hold start, which at 10 uA
+cut M2 for 40 ns (12 mV of x at fs_hot); 5 uA half follows it} 90 345 0 0 0.2 0.2 {}
 
 T {start-up} 0 510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 600 0 0 {name=M10 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -89,8 +93,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cc model=cap_mim_m3_1 W=18.7 L
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l32 lab=comp}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l33 lab=y}
 T {18.7 x 18.7: 0.7 pF, splits the poles at y and z.
-Crossover 11 to 37 MHz, 54.9 deg or more drawn; 0.5 pF left
-41 deg in track at ff_cold. x then settles later in hold} 840 45 0 0 0.2 0.2 {}
+Crossover 3.8 to 9.3 MHz with the amplifier at 3 uA, 74.5 deg
+or more drawn; with 10 uA, 0.5 pF left 41 deg in track at ff_cold} 840 45 0 0 0.2 0.2 {}
 
 T {cascode sink on y, 56 uA at tt} 600 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M4 L=0.5 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
