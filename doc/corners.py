@@ -52,10 +52,10 @@ def main():
             " limit at that corner, with the common-mode end or mismatch sample where it came from."
             " An empty cell is a corner where the row does not run.", ""]
     body += table("Extracted core", extracted,
-                  "The CI run (`.ci/run`) of commit 8f86cf6: tamsa_ota and tamsa_lvtail extracted,"
+                  "The CI run (`.ci/run`) of commit 1be76bc: tamsa_ota and tamsa_lvtail extracted,"
                   " the other blocks from their schematics.")
     body += table("Schematic", schematic,
-                  "`signoff sim ... --schematic` runs on the circuit of commit bf30639, as the"
+                  "`signoff sim ... --schematic` runs on the circuit of commit 1be76bc, as the"
                   " README's results name them: every block from its schematic.")
     output.write_text("\n".join(body))
 

@@ -257,7 +257,9 @@ Review of the drawn core
 ------------------------
 
 Cases found when the drawn cells replaced their schematics. Figures from one-corner runs of
-``signoff sim signoff/tamsa.toml tailloop`` on the extracted cells unless the CI run is named.
+``signoff sim signoff/tamsa.toml tailloop`` on the extracted cells unless the CI run is named. A
+"CI run" without a commit in D1, D2 and D4 is that of 2a2b510, on the circuit before D3 was mended
+(commit 1be76bc scaled the tail's amplifier); D3 and D6 name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +302,9 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - ``signoff sim signoff/tamsa.toml dmloop cmloop tailloop window tail`` at the five corners:
        op rows 1.26 mV at worst (ss_cold, VICM 1.05 V), 0.08 mV at fs_hot (1.05 V); pm_tail
        74.5 deg or more; window_m9 0.081 V; signoff run of ``signoff/tamsa_lvtail.toml`` PASS,
-       tail_rout 82.2 x or more.
+       tail_rout 82.2 x or more. CI run of 1be76bc: the same op figures (1.26 mV at worst), and
+       with the tail quiet through the hold cm_shift 0.100 mV at worst (0.459 before), settle
+       0.0021 % (0.0093), SFDR 88.3 dB (86.2); SIGNOFF PASS on all three configurations.
    * - D4
      - ota_ac of signoff/tamsa_ota.toml at ss_cold fell back to ngspice's transient operating
        point and stopped on the bias's off state (iref at 217 V, x at 0.12 V, gain 14 dB, no
@@ -327,19 +331,21 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        (``signoff sim crossings/tamsa_crossings.toml window --corner sf_cold_1v7``): window_tail
        -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV.
    * - D6
-     - The output common mode in hold sits 14 to 71 mV under vocm (0.85 V) and falls with VICM:
-       0.834 and 0.805 V at tt (VICM 0.75 and 1.05 V), 0.779 V at fs_hot and 1.05 V. A
-       full-scale output then reaches 0.53 V per side against the plan's 0.6 V, and the hold
-       common mode of the window, and with it the hold-start step of D3, is up to 0.06 V lower
-       than the plan's formula gives.
+     - The output common mode in hold sits under vocm (0.85 V): 14 to 71 mV under it, and
+       falling with VICM by up to 42 mV over the span, in the CI run of 9298a85 (0.779 V at
+       fs_hot and VICM 1.05 V). A full-scale output then reached 0.53 V per side against the
+       plan's 0.6 V, and the hold common mode of the window, and with it the hold-start step of
+       D3, was up to 0.06 V lower than the plan's formula gives.
      - moderate
-     - None yet: at fs_hot and 1.05 V, cmfb sits 26 mV under vbcm (the CMFB sinks take less
-       current in hold than vbcm sets) and 45 mV come from the switched-capacitor level shift.
-       Raising the output common mode raises x by as much, which the tail's compliance at
-       ss_cold and VICM 0.75 V (0.011 V of margin) does not leave without a new VCMI. Stated in
-       the datasheet (Output common mode).
-     - CI run of 9298a85: op_hold_ocm and op_hold_cmfb printed by dmloop at every corner and both
-       ends; function and settle hold at every point (0.79 mV and 0.0093 % at worst).
+     - Partly mended by the fix of D3: M2 no longer loses current through the hold, and the
+       output common mode is now 16 to 41 mV under vocm, within 7.5 mV over the span at each
+       corner (0.809 V at fs_hot, 1.05 V). The rest is cmfb under vbcm (the CMFB sinks take less
+       current in hold than vbcm sets) and the switched-capacitor level shift; raising it raises
+       x by as much, which the tail's compliance at ss_cold and VICM 0.75 V (0.022 V of margin)
+       leaves little room for without a new VCMI. The low side still reaches 0.559 V at full
+       scale. Stated in the datasheet (Output common mode).
+     - CI run of 1be76bc: op_hold_ocm printed by dmloop at every corner and both ends, 0.809 to
+       0.834 V; function and settle hold at every point (0.33 mV and 0.0021 % at worst).
 
 
 Review of the model and the tail comparison

@@ -32,20 +32,15 @@ Two runs give the figures below, each row's worst over its corners (tt 1.8 V 27 
 the row runs there, over VICM 0.75 and 1.05 V. Offset and common-mode shift are over 40
 fixed-seed mismatch samples at tt (common-mode shift at ss_cold too).
 
-- schematic, on the circuit of commit bf30639: `signoff sim signoff/tamsa.toml function settle
+- schematic, on the circuit of commit 1be76bc: `signoff sim signoff/tamsa.toml function settle
   offset cmshift dmloop cmloop tailloop startup sfdr power noise tail sampler_ron cmfb_ron ota_ac
   window stress --schematic`, with `signoff sim signoff/tamsa_lvtail.toml tail --schematic` and
   `signoff sim signoff/tamsa_ota.toml ota_ac --schematic`: every block from its xschem netlist
   with estimated wire loads.
 - extracted core: the CI run (`.ci/run`, `signoff run` of each configuration in `signoff/`) of
-  commit 8f86cf6, whose circuit is that of bf30639 (its benches print more, the feedback factor
-  in ota_ac and the loop gains to files, and two own rows run the startup bench at both ends of
-  the common-mode span): tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance
-  only), the sampler, CMFB and bias from their schematics with estimated wire loads. The figures
-  of the rows that the earlier CI run of 2a2b510 had, which the design review cites, are
-  identical in it.
-
-"not run" in the schematic column marks a row added after the schematic run.
+  commit 1be76bc: tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance only), the
+  sampler, CMFB and bias from their schematics with estimated wire loads. All three
+  configurations end SIGNOFF PASS there.
 
 The model column comes from the model bench of the same CI run, at tt: the model's parameters are
 taken from short runs of the extracted core there, and the real-number model then runs in Icarus.
@@ -64,59 +59,59 @@ Rows of the specification (the locked limits files):
 
 | row | limit | schematic | extracted core | model |
 |---|---|---|---|---|
-| function_tt | at most 5 mV | 0.2328, tt | 0.2356, tt | 0.2492, tt (model_function, three common modes) |
-| function | at most 5 mV | 0.368, fs_hot vicm=1.05 | 0.7931, ss_hot vicm=0.75 | 0.2492, tt (model_function, three common modes) |
-| offset_sigma | at most 2.5 mV (sigma of 40 samples) | 1.967, tt, sigma of 40 samples | 1.958, tt, sigma of 40 samples | - |
-| cm_shift | at most 1 mV | 0.3072, ss_cold sample 4 | 0.4585, ss_cold sample 28 | - |
-| tail_rout | at least 10 x | 24.83, fs_hot | 23.82, fs_hot | - |
-| tail_flat | at most 2 % | 0.1797, fs_hot | 0.1902, fs_hot | - |
-| settle | at most 0.1 % | 0.005823, ss_cold vicm=0.75 | 0.009306, ss_hot vicm=1.05 | 1.508e-06, tt (model_settle) |
-| pm_ota | at least 55 deg | 78.57, ff_cold vicm=1.05 | 76.46, ff_cold vicm=1.05 | - |
-| pm_cmfb | at least 55 deg | 69.83, ff_cold vicm=1.05 | 70.22, ff_cold vicm=1.05 | - |
-| pm_tail | at least 45 deg | 58.47, ff_cold vicm=1.05 | 54.91, ff_cold vicm=1.05 | - |
-| boot_start | at most 3 cycles | 3, ff_cold | 3, ff_cold | - |
-| startup | at most 20 cycles | 2, tt | 3, ss_hot | - |
-| sfdr | at least 64 dB | 84.8, ss_cold | 86.21, fs_hot | - |
-| power | at most 2 mW | 0.7582, tt | 0.7597, tt | - |
-| model | at most 1 mV | - | - | 0.09419, tt |
-| noise (stretch) | at most 150 uVrms | 237.9, fs_hot | 238.4, fs_hot | 62.93, tt (model_ktc, sampled kT/C only) |
-| offset_sigma_stretch (stretch) | at most 1.5 mV (sigma of 40 samples) | 1.967, tt, sigma of 40 samples | 1.958, tt, sigma of 40 samples | - |
-| tamsa_ota: pm_ota | at least 55 deg | 78.66, ff_cold | 76.58, ss_cold | - |
-| tamsa_lvtail: tail_rout | at least 10 x | 24.83, fs_hot | 23.82, fs_hot | - |
-| tamsa_lvtail: tail_flat | at most 2 % | 0.1797, fs_hot | 0.1902, fs_hot | - |
+| function_tt | at most 5 mV | 0.2393, tt | 0.2507, tt | 0.2496, tt (model_function, three common modes) |
+| function | at most 5 mV | 0.3149, fs_hot vicm=1.05 | 0.328, fs_hot vicm=0.75 | 0.2496, tt (model_function, three common modes) |
+| offset_sigma | at most 2.5 mV (sigma of 40 samples) | 1.975, tt, sigma of 40 samples | 1.97, tt, sigma of 40 samples | - |
+| cm_shift | at most 1 mV | 0.08355, ss_cold sample 7 | 0.1004, ss_cold sample 28 | - |
+| tail_rout | at least 10 x | 78.05, ff_cold | 82.18, ff_cold | - |
+| tail_flat | at most 2 % | 0.1394, ff_cold | 0.1366, ff_cold | - |
+| settle | at most 0.1 % | 0.001047, ss_hot vicm=0.75 | 0.002125, fs_hot vicm=1.05 | 2.694e-06, tt (model_settle) |
+| pm_ota | at least 55 deg | 78.54, ff_cold vicm=1.05 | 76.45, ff_cold vicm=1.05 | - |
+| pm_cmfb | at least 55 deg | 71.19, ss_cold vicm=0.75 | 70.7, ss_cold vicm=0.75 | - |
+| pm_tail | at least 45 deg | 76.66, ff_cold vicm=1.05 | 74.47, ff_cold vicm=1.05 | - |
+| boot_start | at most 3 cycles | 2, tt | 2, tt | - |
+| startup | at most 20 cycles | 2, tt | 3, fs_hot | - |
+| sfdr | at least 64 dB | 87.12, fs_hot | 88.27, fs_hot | - |
+| power | at most 2 mW | 0.7458, tt | 0.7473, tt | - |
+| model | at most 1 mV | - | - | 0.01449, tt |
+| noise (stretch) | at most 150 uVrms | 237.8, fs_hot | 238.4, fs_hot | 62.94, tt (model_ktc, sampled kT/C only) |
+| offset_sigma_stretch (stretch) | at most 1.5 mV (sigma of 40 samples) | 1.975, tt, sigma of 40 samples | 1.97, tt, sigma of 40 samples | - |
+| tamsa_ota: pm_ota | at least 55 deg | 78.64, ff_cold | 76.55, ss_cold | - |
+| tamsa_lvtail: tail_rout | at least 10 x | 78.05, ff_cold | 82.18, ff_cold | - |
+| tamsa_lvtail: tail_flat | at most 2 % | 0.1394, ff_cold | 0.1366, ff_cold | - |
 
 The project's own rows:
 
 | row | limit | schematic | extracted core | model |
 |---|---|---|---|---|
-| model_ktc | at most 100 uVrms | - | - | 62.93, tt |
-| model_loop_gain | at least 60 dB | - | - | 65.3, tt |
-| model_tau | at most 5.79 ns | - | - | 2.007, tt |
-| model_function | at most 5 mV | - | - | 0.2492, tt |
-| model_settle | at most 0.1 % | - | - | 1.508e-06, tt |
-| model_cm | at most 1 mV | - | - | 0.00378, tt |
-| tail_range | at most 2 % | 0.2748, ff_cold | 0.2783, ff_cold | - |
-| tail_headroom | at least 0.05 V | 0.09811, ss_cold | 0.09832, ss_cold | - |
-| cm_shift_nominal | at most 1 mV | 0.2162, ss_cold | 0.2039, ss_cold | 0.00378, tt (model_cm, zero input) |
-| op_dmloop | at most 5 mV | 6.534, fs_hot vicm=1.05 | 11.93, fs_hot vicm=1.05 | - |
-| op_cmloop | at most 5 mV | 6.534, fs_hot vicm=1.05 | 11.93, fs_hot vicm=1.05 | - |
-| op_tailloop | at most 5 mV | 6.534, fs_hot vicm=1.05 | 11.93, fs_hot vicm=1.05 | - |
-| startup_span | at most 20 cycles | not run | 3, ss_hot vicm=1.05 | - |
-| boot_start_span | at most 3 cycles | not run | 3, ff_cold vicm=1.05 | - |
+| model_ktc | at most 100 uVrms | - | - | 62.94, tt |
+| model_loop_gain | at least 60 dB | - | - | 65.19, tt |
+| model_tau | at most 5.79 ns | - | - | 2.104, tt |
+| model_function | at most 5 mV | - | - | 0.2496, tt |
+| model_settle | at most 0.1 % | - | - | 2.694e-06, tt |
+| model_cm | at most 1 mV | - | - | 0.001643, tt |
+| tail_range | at most 2 % | 0.2677, ff_cold | 0.2712, ff_cold | - |
+| tail_headroom | at least 0.05 V | 0.09694, ss_cold | 0.09733, ss_cold | - |
+| cm_shift_nominal | at most 1 mV | 0.05741, fs_hot | 0.0753, fs_hot | 0.001643, tt (model_cm, zero input) |
+| op_dmloop | at most 5 mV | 1.157, tt vicm=1.05 | 1.26, ss_cold vicm=1.05 | - |
+| op_cmloop | at most 5 mV | 1.287, ss_cold vicm=1.05 | 1.26, ss_cold vicm=1.05 | - |
+| op_tailloop | at most 5 mV | 1.287, ss_cold vicm=1.05 | 1.237, ss_cold vicm=1.05 | - |
+| startup_span | at most 20 cycles | 2, tt vicm=1.05 | 3, fs_hot vicm=1.05 | - |
+| boot_start_span | at most 3 cycles | 2, tt vicm=1.05 | 2, tt vicm=1.05 | - |
 | ron_input | at most 40 ohm | 32.83, ss_hot | 32.83, ss_hot | - |
 | ron_flip | at most 200 ohm | 96.22, ss_hot | 96.22, ss_hot | - |
-| ota_gain | at least 60 dB | 65.16, fs_hot | 64.94, fs_hot | - |
-| ota_margin | at least 55 deg | 78.66, ff_cold | 76.56, ff_cold | - |
+| ota_gain | at least 60 dB | 65.11, fs_hot | 64.95, fs_hot | - |
+| ota_margin | at least 55 deg | 78.64, ff_cold | 76.53, ff_cold | - |
 | ron_reset | at most 1500 ohm | 1126, ss_cold | 1126, ss_cold | - |
 | ron_cmfb | at most 15000 ohm | 1.125e+04, ss_cold | 1.125e+04, ss_cold | - |
-| saturation | at least 0.05 V | 0.05664, fs_hot vicm=1.05 | 0.05498, fs_hot vicm=1.05 | - |
-| window_pair | at least 0 V | 0.1283, fs_hot vicm=1.05 | 0.1222, fs_hot vicm=1.05 | - |
-| window_tail | at least 0 V | 0.01361, ss_cold vicm=0.75 | 0.01072, ss_cold vicm=0.75 | - |
-| window_m9 | at least 0 V | 0.00664, fs_hot vicm=1.05 | 0.004978, fs_hot vicm=1.05 | - |
-| window_m8 | at least 0 V | 0.04107, fs_hot vicm=1.05 | 0.02967, fs_hot vicm=1.05 | - |
-| window_top | at least 0 V | 0.03164, ff_cold vicm=1.05 | 0.08279, ff_cold vicm=1.05 | - |
-| stress | at most 1.98 V | 1.962, ff_cold vicm=1.05 | 1.962, ff_cold vicm=0.75 | - |
-| stress_junction | at most 5.5 V | 2.989, ss_cold vicm=1.05 | 3.042, ff_cold vicm=1.05 | - |
+| saturation | at least 0.05 V | 0.0758, ff_cold vicm=1.05 | 0.07567, ff_cold vicm=1.05 | - |
+| window_pair | at least 0 V | 0.1579, fs_hot vicm=1.05 | 0.1621, fs_hot vicm=1.05 | - |
+| window_tail | at least 0 V | 0.02008, ss_cold vicm=0.75 | 0.02185, ss_cold vicm=0.75 | - |
+| window_m9 | at least 0 V | 0.06348, fs_hot vicm=1.05 | 0.08066, fs_hot vicm=1.05 | - |
+| window_m8 | at least 0 V | 0.03236, fs_hot vicm=1.05 | 0.03362, fs_hot vicm=1.05 | - |
+| window_top | at least 0 V | 0.0214, ff_cold vicm=1.05 | 0.05166, ff_cold vicm=1.05 | - |
+| stress | at most 1.98 V | 1.961, ff_cold vicm=1.05 | 1.962, ff_cold vicm=1.05 | - |
+| stress_junction | at most 5.5 V | 2.936, ss_cold vicm=1.05 | 2.992, ff_cold vicm=1.05 | - |
 <!-- results: end -->
 
 One simulated clock cycle of the whole circuit takes about 0.68 s of CPU at tt: the sfdr bench
@@ -130,7 +125,7 @@ and paint their wiring. The OTA's input pair is a two-dimensional common centroi
 with dummies in its own n-well on the tail node; the tail's M1 and M2 are unit fingers in a 1:2
 common centroid with dummies, and its error amplifier's pair and mirror are interdigitated. In the
 CI run both cells pass the kit's DRC (KLayout and Magic) and LVS through signoff; their areas there
-are 4515.5 um2 (tamsa_ota) and 4291.7 um2 (tamsa_lvtail). The pictures are drawn from the built GDS
+are 4515.5 um2 (tamsa_ota) and 3741.2 um2 (tamsa_lvtail). The pictures are drawn from the built GDS
 by `layout/png.py` (`make layout-png`):
 
 ![tamsa_ota layout](doc/tamsa_ota_layout.png)

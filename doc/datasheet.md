@@ -52,7 +52,7 @@ would otherwise give.
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | |
 | vinp, vinn | analog input | differential input, 1 Vpp differential full scale, common mode 0.75 to 1.05 V |
-| voutp, voutn | analog output | held output, 1 pF load per side; common mode in hold 14 to 71 mV under vocm (Output common mode) |
+| voutp, voutn | analog output | held output, 1 pF load per side; common mode in hold 16 to 41 mV under vocm (Output common mode) |
 | phi1 | clock | track phase |
 | phi1e | clock | early track phase, opens the top plates (the sampling instant) |
 | phi2 | clock | hold phase |
@@ -101,28 +101,28 @@ the track and hold configurations with kT/C added, because ngspice has no period
 
 | characteristic | conditions | min | typ | max | unit | limit | view |
 |---|---|---|---|---|---|---|---|
-| held sample error, worst of eight levels over +-0.45 V differential, typical | eight levels over +-0.45 V differential, VICM 0.9 V, tt |  | 0.2356 |  | mV | at most 5 mV | extracted core |
-| held sample error, worst of eight levels over +-0.45 V differential, over the common-mode span | eight levels over +-0.45 V differential, VICM 0.75, 0.9 and 1.05 V | 0.2354 | 0.2506 | 0.7931 | mV | at most 5 mV | extracted core |
-| input-referred hold offset, sigma of 40 fixed-seed mismatch samples, untrimmed, extracted core, typical | zero input, 40 fixed-seed mismatch samples, tt |  | 1.958 |  | mV | at most 2.5 mV (sigma of 40 samples) | extracted core |
-| held differential output moved by a +-150 mV input common-mode shift, worst mismatch sample, extracted | inputs -0.4, 0 and +0.4 V, VICM 0.75 to 1.05 V, worst of 40 samples, tt and ss_cold | 0.2084 | 0.2084 | 0.4585 | mV | at most 1 mV | extracted core |
-| magnitude of the low-voltage tail output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, on transistors | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 23.82 | 55.8 | 83.18 | x | at least 10 x | extracted core |
-| tail current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, on transistors | vdd - x from 0.6 V down to 0.25 V | 0.02724 | 0.06647 | 0.1902 | % | at most 2 % | extracted core |
-| error 40 ns after hold start for a 1 Vpp differential step, 1 pF per side, both ends of the common-mode span, extracted | 1 Vpp differential step, 1 pF per side, 40 ns after hold start, VICM 0.75 and 1.05 V | 0.001904 | 0.002529 | 0.009306 | % | at most 0.1 % | extracted core |
-| phase margin of the OTA's differential hold loop | hold configuration, VICM 0.75 and 1.05 V | 76.46 | 76.82 | 77.35 | deg | at least 55 deg | extracted core |
-| phase margin of the common-mode feedback loop | hold and track, VICM 0.75 and 1.05 V | 70.22 | 72.36 | 74.82 | deg | at least 55 deg | extracted core |
-| phase margin of the low-voltage tail source's loop | hold and track, VICM 0.75 and 1.05 V | 54.91 | 56.31 | 65.59 | deg | at least 45 deg | extracted core |
-| clock cycles after the end of the supply ramp until every bootstrap gives its settled gate drive | 1 us supply ramp, clocks running, cycles after the ramp | 2 | 2 | 3 | cycles | at most 3 cycles | extracted core |
+| held sample error, worst of eight levels over +-0.45 V differential, typical | eight levels over +-0.45 V differential, VICM 0.9 V, tt |  | 0.2507 |  | mV | at most 5 mV | extracted core |
+| held sample error, worst of eight levels over +-0.45 V differential, over the common-mode span | eight levels over +-0.45 V differential, VICM 0.75, 0.9 and 1.05 V | 0.2334 | 0.2554 | 0.328 | mV | at most 5 mV | extracted core |
+| input-referred hold offset, sigma of 40 fixed-seed mismatch samples, untrimmed, extracted core, typical | zero input, 40 fixed-seed mismatch samples, tt |  | 1.97 |  | mV | at most 2.5 mV (sigma of 40 samples) | extracted core |
+| held differential output moved by a +-150 mV input common-mode shift, worst mismatch sample, extracted | inputs -0.4, 0 and +0.4 V, VICM 0.75 to 1.05 V, worst of 40 samples, tt and ss_cold | 0.0561 | 0.0561 | 0.1004 | mV | at most 1 mV | extracted core |
+| magnitude of the low-voltage tail output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, on transistors | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 82.18 | 89.24 | 328.1 | x | at least 10 x | extracted core |
+| tail current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, on transistors | vdd - x from 0.6 V down to 0.25 V | 0.0504 | 0.1046 | 0.1366 | % | at most 2 % | extracted core |
+| error 40 ns after hold start for a 1 Vpp differential step, 1 pF per side, both ends of the common-mode span, extracted | 1 Vpp differential step, 1 pF per side, 40 ns after hold start, VICM 0.75 and 1.05 V | 0.0003133 | 0.0003133 | 0.002125 | % | at most 0.1 % | extracted core |
+| phase margin of the OTA's differential hold loop | hold configuration, VICM 0.75 and 1.05 V | 76.45 | 76.82 | 77.33 | deg | at least 55 deg | extracted core |
+| phase margin of the common-mode feedback loop | hold and track, VICM 0.75 and 1.05 V | 70.7 | 76.44 | 77.72 | deg | at least 55 deg | extracted core |
+| phase margin of the low-voltage tail source's loop | hold and track, VICM 0.75 and 1.05 V | 74.47 | 76.25 | 80.4 | deg | at least 45 deg | extracted core |
+| clock cycles after the end of the supply ramp until every bootstrap gives its settled gate drive | 1 us supply ramp, clocks running, cycles after the ramp | 2 | 2 | 2 | cycles | at most 3 cycles | extracted core |
 | clock cycles after the supply ramp until held samples are within 1 mV of their settled value | 1 us supply ramp, held samples within 1 mV | 2 | 2 | 3 | cycles | at most 20 cycles | extracted core |
-| SFDR of 64 coherent held samples taken after start-up, near-Nyquist full-scale tone, on transistors | 31/64 fs tone, 1 Vpp differential, 64 coherent samples | 86.21 | 94.7 | 97.2 | dB | at least 64 dB | extracted core |
-| supply power while sampling at 10 MS/s, bench clocks excluded | 10 MS/s, bench clocks excluded, tt |  | 0.7597 |  | mW | at most 2 mW | extracted core |
-| largest difference between the model's and the transistors' held samples | function bench's levels at VICM 0.75, 0.9 and 1.05 V, tt |  | 0.09419 |  | mV | at most 1 mV | model against the extracted core |
-| integrated differential output noise with kT/C, an estimate from .noise (stretch) | track and hold .noise with kT/C, estimate | 181.9 | 216.8 | 238.4 | uVrms | at most 150 uVrms | extracted core |
-| input-referred hold offset sigma, stretch (stretch) | zero input, 40 fixed-seed mismatch samples, tt |  | 1.958 |  | mV | at most 1.5 mV (sigma of 40 samples) | extracted core |
-| phase margin of the OTA alone in the hold configuration, with the circuit's feedback factor and 1 pF loads, extracted | ota_ac, hold loop with the real CMFB, bias and tail, VICM 0.9 V | 76.58 | 76.93 | 77.1 | deg | at least 55 deg | tamsa_ota extracted |
-| magnitude of the drawn tail's output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, extracted | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 23.82 | 55.8 | 83.18 | x | at least 10 x | tamsa_lvtail extracted |
-| drawn tail's current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, extracted | vdd - x from 0.6 V down to 0.25 V | 0.02724 | 0.06647 | 0.1902 | % | at most 2 % | tamsa_lvtail extracted |
+| SFDR of 64 coherent held samples taken after start-up, near-Nyquist full-scale tone, on transistors | 31/64 fs tone, 1 Vpp differential, 64 coherent samples | 88.27 | 92.7 | 101.8 | dB | at least 64 dB | extracted core |
+| supply power while sampling at 10 MS/s, bench clocks excluded | 10 MS/s, bench clocks excluded, tt |  | 0.7473 |  | mW | at most 2 mW | extracted core |
+| largest difference between the model's and the transistors' held samples | function bench's levels at VICM 0.75, 0.9 and 1.05 V, tt |  | 0.01449 |  | mV | at most 1 mV | model against the extracted core |
+| integrated differential output noise with kT/C, an estimate from .noise (stretch) | track and hold .noise with kT/C, estimate | 181.8 | 216.7 | 238.4 | uVrms | at most 150 uVrms | extracted core |
+| input-referred hold offset sigma, stretch (stretch) | zero input, 40 fixed-seed mismatch samples, tt |  | 1.97 |  | mV | at most 1.5 mV (sigma of 40 samples) | extracted core |
+| phase margin of the OTA alone in the hold configuration, with the circuit's feedback factor and 1 pF loads, extracted | ota_ac, hold loop with the real CMFB, bias and tail, VICM 0.9 V | 76.55 | 76.91 | 77.08 | deg | at least 55 deg | tamsa_ota extracted |
+| magnitude of the drawn tail's output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, extracted | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 82.18 | 89.24 | 328.1 | x | at least 10 x | tamsa_lvtail extracted |
+| drawn tail's current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, extracted | vdd - x from 0.6 V down to 0.25 V | 0.0504 | 0.1046 | 0.1366 | % | at most 2 % | tamsa_lvtail extracted |
 
-Figures from the CI run (`.ci/run`) of commit 8f86cf6. Min and max are over the corners that the row runs at, each corner's figure being its worst over the row's common-mode ends and mismatch samples; typ is tt's.
+Figures from the CI run (`.ci/run`) of commit 1be76bc. Min and max are over the corners that the row runs at, each corner's figure being its worst over the row's common-mode ends and mismatch samples; typ is tt's.
 <!-- characteristics: end -->
 
 Two rows are missed. Noise (a stretch row) is dominated by the OTA's folding and CMFB sinks, and
@@ -131,25 +131,24 @@ each at each corner, are in the corner table of the repository (Rows at each cor
 
 ### Output common mode
 
-The output common mode in hold sits under vocm (0.85 V) and moves with the input common mode. The
-figures are the hold operating points that the dmloop bench prints, 40 ns into hold after 30
-cycles (CI run of 9298a85, tamsa_ota and tamsa_lvtail extracted):
+The output common mode in hold sits under vocm (0.85 V). The figures are the hold operating points
+that the dmloop bench prints, 40 ns into hold after 30 cycles (CI run of 1be76bc, tamsa_ota and
+tamsa_lvtail extracted):
 
 | corner | VICM 0.75 V | VICM 1.05 V | unit |
 |---|---|---|---|
-| tt | 0.834 | 0.805 | V |
-| ss_cold | 0.836 | 0.814 | V |
-| ss_hot | 0.830 | 0.788 | V |
-| ff_cold | 0.833 | 0.820 | V |
-| fs_hot | 0.821 | 0.779 | V |
+| tt | 0.825 | 0.820 | V |
+| ss_cold | 0.828 | 0.834 | V |
+| ss_hot | 0.817 | 0.816 | V |
+| ff_cold | 0.832 | 0.824 | V |
+| fs_hot | 0.811 | 0.809 | V |
 
-With a full-scale output of 0.25 V per side about that level, the low side reaches 0.53 V at
-fs_hot and VICM 1.05 V and 0.58 V at tt and VICM 0.75 V, under the 0.6 V of the plan's swing per
-side; the held samples still meet the function and settle rows there. At fs_hot and VICM 1.05 V,
-cmfb sits 26 mV under vbcm (the CMFB sinks need less current in hold than vbcm gives them); the
-other 45 mV come from the switched-capacitor level shift. Not corrected: raising the hold common
-mode raises x by as much, which the tail's compliance at ss_cold and VICM 0.75 V (11 mV of margin)
-does not have without a new VCMI.
+With a full-scale output of 0.25 V per side about that level, the low side reaches 0.559 V at
+fs_hot and 0.570 V at tt, under the 0.6 V of the plan's swing per side; the held samples still
+meet the function and settle rows there. In hold cmfb sits under vbcm (0.644 V at fs_hot): the CMFB
+sinks need less current in hold than vbcm gives them, and the switched-capacitor level shift adds
+to that. Not corrected: raising the hold common mode raises x by as much, which the tail's
+compliance at ss_cold and VICM 0.75 V (22 mV of margin) leaves little room for without a new VCMI.
 
 ## Model
 
@@ -173,18 +172,18 @@ with noise off, and compares the held samples.
 
 | parameter | unit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| settling time constant | ns | 2.007 | 3.066 | 4.929 | 1.353 | 3.608 |
-| slew rate, differential | V/us | 47.21 | 39.55 | 46.75 | 38.74 | 47.83 |
-| OTA dc gain A | dB | 66.74 | 68.35 | 66.12 | 67.11 | 64.94 |
-| hold loop gain A beta | dB | 65.3 | 67.18 | 64.79 | 65.55 | 63.51 |
-| feedback factor |  | 0.8469 | 0.8739 | 0.8577 | 0.8352 | 0.8485 |
+| settling time constant | ns | 2.104 | 1.892 | 2.698 | 1.688 | 2.535 |
+| slew rate, differential | V/us | 48.94 | 52.72 | 48.41 | 49.49 | 51.23 |
+| OTA dc gain A | dB | 66.64 | 68.31 | 66.09 | 67.02 | 64.95 |
+| hold loop gain A beta | dB | 65.19 | 67.14 | 64.76 | 65.45 | 63.53 |
+| feedback factor |  | 0.8465 | 0.8737 | 0.8576 | 0.8347 | 0.8484 |
 | Cs per side | pF | 2.471 | 2.77 | 2.77 | 2.187 | 2.77 |
-| OTA offset, no mismatch | mV | 0.0007918 | 0.001522 | -0.0003836 | 0.002429 | -0.0003951 |
-| common-mode-to-differential gain | mV/V | -0.0252 | -0.02035 | -0.01684 | -0.02927 | -0.01281 |
-| sampled kT/C, differential | uVrms | 62.93 | 51.57 | 64.52 | 59.36 | 64.87 |
-| largest model-to-transistor difference | mV | 0.09419 | 0.2978 | 0.3534 | 0.07091 | 0.1994 |
+| OTA offset, no mismatch | mV | -0.0005218 | 0.000349 | -0.000617 | -0.0001308 | -0.0002429 |
+| common-mode-to-differential gain | mV/V | -0.01095 | -0.01076 | -0.009588 | -0.01285 | -0.01055 |
+| sampled kT/C, differential | uVrms | 62.94 | 51.58 | 64.52 | 59.38 | 64.87 |
+| largest model-to-transistor difference | mV | 0.01449 | 0.0336 | 0.01748 | 0.01447 | 0.04629 |
 
-Parameters from the model bench's runs at commit 02da1e9 that give the long records their parameters (`signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER`); at tt they equal the CI run's.
+Parameters from the model bench's runs at commit 0d6f4e6 (circuit of 1be76bc) that give the long records their parameters (`signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER`); at tt they equal the CI run's.
 <!-- model: end -->
 
 The model is linear apart from slewing, and its ACM is taken at zero input over 0.75 to 1.05 V,
@@ -201,14 +200,14 @@ model, so SNDR and ENOB below are those of the sampling network and not of the w
 
 | record | tt | worst corner |
 |---|---|---|
-| 4096-point spectrum, 4.84 MHz full-scale tone, kT/C on: SFDR | 99.5 dB | 85.5 dB (ss_hot) |
-| same: SNDR, ENOB | 75.07 dB, 12.18 bits | 74.50 dB, 12.08 bits (ss_hot) |
-| slow full-scale ramp, INL against the best-fit line, kT/C off, 12-bit LSB | 3.3e-05 LSB | 0.171 LSB (ss_hot) |
-| common-mode sweep 0.6 to 1.2 V, largest held shift from 0.9 V | 0.0076 mV | 0.0088 mV (ff_cold) |
+| 4096-point spectrum, 4.84 MHz full-scale tone, kT/C on: SFDR | 99.5 dB | 99.3 dB (ss_hot, fs_hot) |
+| same: SNDR, ENOB | 75.07 dB, 12.18 bits | 74.80 dB, 12.13 bits (fs_hot) |
+| slow full-scale ramp, INL against the best-fit line, kT/C off, 12-bit LSB | 5.6e-05 LSB | 0.0014 LSB (ss_hot) |
+| common-mode sweep 0.6 to 1.2 V, largest held shift from 0.9 V | 0.0033 mV | 0.0039 mV (ff_cold) |
 
-SFDR and INL at ss_hot come from slewing: with its longer time constant the model is still 0.02 %
-short of its final value 40 ns into hold there, and the shortfall grows with the step. Outside 0.75
-to 1.05 V the common-mode sweep is the model's extrapolation of a slope taken over that span.
+With kT/C off the model's held value is linear to well under a 12-bit LSB at every corner; its
+largest time constant, 2.7 ns at ss_hot, leaves it settled 40 ns into hold. Outside 0.75 to 1.05 V
+the common-mode sweep is the model's extrapolation of a slope taken over that span.
 
 ## Low-voltage tail against a plain tail
 

@@ -8,15 +8,15 @@ A 1 Vpp differential tone at 1983/4096 of 10 MS/s (4.8413 MHz, common mode VICM0
 
 | corner | SFDR (dB) | SNDR (dB) | ENOB (bits) | run time (s) |
 |---|---|---|---|---|
-| tt | 99.5 | 75.07 | 12.18 | 5.0 |
-| ss_cold | 101.3 | 76.79 | 12.46 | 5.1 |
-| ss_hot | 85.5 | 74.50 | 12.08 | 4.8 |
-| ff_cold | 100.0 | 75.57 | 12.26 | 5.9 |
-| fs_hot | 98.6 | 74.79 | 12.13 | 6.9 |
+| tt | 99.5 | 75.07 | 12.18 | 4.7 |
+| ss_cold | 101.3 | 76.80 | 12.46 | 4.7 |
+| ss_hot | 99.3 | 74.85 | 12.14 | 4.6 |
+| ff_cold | 100.0 | 75.57 | 12.26 | 4.8 |
+| fs_hot | 99.3 | 74.80 | 12.13 | 4.7 |
 
-The lowest SNDR of the five is at ss_hot. The held samples at tt and at ss_hot are in build/records/spectrum_tt.txt and build/records/spectrum_ss_hot.txt.
+The lowest SNDR of the five is at fs_hot. The held samples at tt and at fs_hot are in build/records/spectrum_tt.txt and build/records/spectrum_fs_hot.txt.
 
-Model figures from `make spectrum` at commit ab5d048: model/tamsa.sv in Icarus Verilog 13.0. Parameters: the model bench's run at each corner (signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER), except STEP (1 ns), SEED (1) and NOISE, which the records set.
+Model figures from `make spectrum` at commit 0d6f4e6: model/tamsa.sv in Icarus Verilog 13.0. Parameters: the model bench's run at each corner (signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER), except STEP (1 ns), SEED (1) and NOISE, which the records set.
 
 ## Linearity
 
@@ -24,13 +24,13 @@ The input is a ramp from -0.5 to +0.5 V differential at VICM0 over 4096 holds, o
 
 | corner | gain | offset (mV) | INL, 10 bits (LSB) | INL, 12 bits (LSB) | rms with kT/C, 12 bits (LSB) | INL with kT/C, 12 bits (LSB) | run time, both runs (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.999457 | 0.0009 | 8.35e-06 | 3.34e-05 | 0.255 | 0.933 | 9.6 |
-| ss_cold | 0.999556 | 0.0017 | 0.00271 | 0.0108 | 0.209 | 0.768 | 9.8 |
-| ss_hot | 0.999064 | -0.0004 | 0.0427 | 0.171 | 0.267 | 1.018 | 9.9 |
-| ff_cold | 0.999472 | 0.0029 | 1.09e-07 | 4.37e-07 | 0.241 | 0.881 | 10.5 |
-| fs_hot | 0.999309 | -0.0005 | 0.00546 | 0.0218 | 0.263 | 0.970 | 14.8 |
+| tt | 0.999450 | -0.0006 | 1.4e-05 | 5.61e-05 | 0.255 | 0.934 | 9.2 |
+| ss_cold | 0.999560 | 0.0004 | 1.96e-06 | 7.84e-06 | 0.209 | 0.765 | 9.3 |
+| ss_hot | 0.999421 | -0.0007 | 0.000342 | 0.00137 | 0.262 | 0.957 | 9.3 |
+| ff_cold | 0.999466 | -0.0002 | 4.39e-07 | 1.75e-06 | 0.241 | 0.881 | 9.3 |
+| fs_hot | 0.999334 | -0.0003 | 0.000134 | 0.000537 | 0.263 | 0.962 | 9.3 |
 
-Model figures from `make linearity` at commit ab5d048: model/tamsa.sv in Icarus Verilog 13.0. Parameters: the model bench's run at each corner (signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER), except STEP (1 ns), SEED (1) and NOISE, which the records set.
+Model figures from `make linearity` at commit 0d6f4e6: model/tamsa.sv in Icarus Verilog 13.0. Parameters: the model bench's run at each corner (signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER), except STEP (1 ns), SEED (1) and NOISE, which the records set.
 
 ## Common-mode sweep
 
@@ -38,28 +38,28 @@ The input common mode is stepped from 0.60 to 1.20 V in 50 mV steps, with one ho
 
 | corner | largest shift, 0.75 to 1.05 V (mV) | largest shift, 0.60 to 1.20 V (mV) | run time (s) |
 |---|---|---|---|
-| tt | 0.0038 | 0.0076 | 0.2 |
-| ss_cold | 0.0031 | 0.0061 | 0.2 |
-| ss_hot | 0.0025 | 0.0050 | 0.2 |
-| ff_cold | 0.0044 | 0.0088 | 0.2 |
-| fs_hot | 0.0019 | 0.0038 | 0.2 |
+| tt | 0.0016 | 0.0033 | 0.1 |
+| ss_cold | 0.0016 | 0.0032 | 0.1 |
+| ss_hot | 0.0014 | 0.0029 | 0.1 |
+| ff_cold | 0.0019 | 0.0039 | 0.1 |
+| fs_hot | 0.0016 | 0.0032 | 0.1 |
 
 Held error at tt, in mV:
 
 | VICM (V) | -0.4 V | 0 V | +0.4 V | shift | note |
 |---|---|---|---|---|---|
-| 0.60 | 0.2258 | 0.0085 | -0.2088 | 0.0076 | extrapolated |
-| 0.65 | 0.2245 | 0.0072 | -0.2100 | 0.0063 | extrapolated |
-| 0.70 | 0.2232 | 0.0060 | -0.2113 | 0.0050 | extrapolated |
-| 0.75 | 0.2220 | 0.0047 | -0.2126 | 0.0038 |  |
-| 0.80 | 0.2207 | 0.0035 | -0.2138 | 0.0025 |  |
-| 0.85 | 0.2195 | 0.0022 | -0.2151 | 0.0013 |  |
-| 0.90 | 0.2182 | 0.0009 | -0.2163 | 0.0000 |  |
-| 0.95 | 0.2170 | -0.0003 | -0.2176 | 0.0013 |  |
-| 1.00 | 0.2157 | -0.0016 | -0.2189 | 0.0025 |  |
-| 1.05 | 0.2144 | -0.0028 | -0.2201 | 0.0038 |  |
-| 1.10 | 0.2132 | -0.0041 | -0.2214 | 0.0050 | extrapolated |
-| 1.15 | 0.2119 | -0.0054 | -0.2226 | 0.0063 | extrapolated |
-| 1.20 | 0.2107 | -0.0066 | -0.2239 | 0.0076 | extrapolated |
+| 0.60 | 0.2226 | 0.0027 | -0.2172 | 0.0033 | extrapolated |
+| 0.65 | 0.2220 | 0.0021 | -0.2178 | 0.0027 | extrapolated |
+| 0.70 | 0.2215 | 0.0016 | -0.2183 | 0.0022 | extrapolated |
+| 0.75 | 0.2209 | 0.0010 | -0.2189 | 0.0016 |  |
+| 0.80 | 0.2204 | 0.0005 | -0.2194 | 0.0011 |  |
+| 0.85 | 0.2198 | -0.0001 | -0.2200 | 0.0005 |  |
+| 0.90 | 0.2193 | -0.0006 | -0.2205 | 0.0000 |  |
+| 0.95 | 0.2187 | -0.0012 | -0.2211 | 0.0005 |  |
+| 1.00 | 0.2182 | -0.0017 | -0.2216 | 0.0011 |  |
+| 1.05 | 0.2176 | -0.0023 | -0.2222 | 0.0016 |  |
+| 1.10 | 0.2171 | -0.0028 | -0.2227 | 0.0022 | extrapolated |
+| 1.15 | 0.2165 | -0.0034 | -0.2232 | 0.0027 | extrapolated |
+| 1.20 | 0.2160 | -0.0039 | -0.2238 | 0.0033 | extrapolated |
 
-Model figures from `make cmsweep` at commit ab5d048: model/tamsa.sv in Icarus Verilog 13.0. Parameters: the model bench's run at each corner (signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER), except STEP (1 ns), SEED (1) and NOISE, which the records set.
+Model figures from `make cmsweep` at commit 0d6f4e6: model/tamsa.sv in Icarus Verilog 13.0. Parameters: the model bench's run at each corner (signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER), except STEP (1 ns), SEED (1) and NOISE, which the records set.
