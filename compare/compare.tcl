@@ -135,19 +135,19 @@ foreach {name variant_patch} $variants {
     # runs: tail currents, offset and cm_shift at tt, cm_shift at the other corners, then the
     # common-mode shift without mismatch after start-up
     run_logged $copy $work/logs/$name.current.log \
-        [list signoff sim $config m2_current --corner tt --samples 0 -j 2 \
+        [list signoff sim $config m2_current --corner tt --samples 0 -j 4 \
              --out build/signoff/compare_current]
     run_logged $copy $work/logs/$name.tt.log \
-        [list signoff sim $config offset cmshift --corner tt --samples $samples -j 2 \
+        [list signoff sim $config offset cmshift --corner tt --samples $samples -j 4 \
              --out build/signoff/compare_tt]
     foreach corner $extra_corners {
         run_logged $copy $work/logs/$name.$corner.log \
-            [list signoff sim $config cmshift --corner $corner --samples $samples -j 2 \
+            [list signoff sim $config cmshift --corner $corner --samples $samples -j 4 \
                  --out build/signoff/compare_$corner]
     }
     run_logged $copy $work/logs/$name.settled.log \
         [list signoff sim $config cmshift_settled --corner [join [list tt {*}$extra_corners] ,] \
-             --samples 0 -j 2 --out build/signoff/compare_settled]
+             --samples 0 -j 4 --out build/signoff/compare_settled]
 }
 
 set status [catch {

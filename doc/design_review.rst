@@ -182,7 +182,8 @@ schematic run, at every corner.
      - The tail bench prints the sign at every point and the ratio at 1, 3 and 10 MHz.
      - tail, tt, extracted (signoff/tamsa_lvtail.toml): signs positive from 0.25 to 0.4 V and negative at
        0.5 and 0.6 V, as at 0.6 V at every corner, which the row's magnitudes allow (R5);
-       ratio 12.6, 4.24 and 1.15 at 1, 3 and 10 MHz against 55.8 at 1 Hz.
+       ratio 12.6, 4.24 and 1.15 at 1, 3 and 10 MHz against 55.8 at 1 Hz. CI run of 1be76bc,
+       with the amplifier of D3: 15.9, 5.09 and 1.30 against 89.2 at 1 Hz.
    * - C6
      - x fell below the amplifier's specified range at hold start, and M9 had no headroom.
      - moderate
@@ -329,7 +330,10 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        a buffered reference that follows the pair. Listed in signoff/pending (crossings).
      - make crossings: tail_rout 2.85 x, tail_headroom -0.003 V at sf_cold_1v7; window there
        (``signoff sim crossings/tamsa_crossings.toml window --corner sf_cold_1v7``): window_tail
-       -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV.
+       -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV. After the fix of D3
+       (make crossings at ee36f4c, and the window and function benches at the crossing):
+       tail_rout 3.42 x, tail_headroom -0.003 V; window_tail -0.039 V, saturation 0.058 V at
+       VICM 0.75 V; window_top 0.050 V at 1.05 V; function 0.26 mV. Still listed.
    * - D6
      - The output common mode in hold sits under vocm (0.85 V): 14 to 71 mV under it, and
        falling with VICM by up to 42 mV over the span, in the CI run of 9298a85 (0.779 V at
@@ -404,7 +408,9 @@ tail was compared with a plain tail (``make compare``). Figures from
        include it.
      - make compare (tail from its schematic): without mismatch at ss_cold 0.295 mV from the
        cmshift bench, 0.005 mV with the inputs 1 us later (compare/cmshift_settled.sp); CI run
-       cm_shift 0.459 mV at ss_cold, worst of 40 samples.
+       cm_shift 0.459 mV at ss_cold, worst of 40 samples. With the tail amplifier of D3 (make
+       compare on the circuit of 1be76bc): 0.012 mV, and 0.004 mV with the inputs 1 us later;
+       CI run of 1be76bc: cm_shift 0.100 mV at ss_cold, worst of 40 samples.
    * - M5
      - The startup bench ran at VICM 0.9 V only. In a trial circuit of the noise attempts (tail
        current doubled, doc/failures.md) the output common mode stuck near the rail after start-up

@@ -348,8 +348,21 @@ def source(work):
     return lines[0].split()[1], changed
 
 
+def m1_size(work, circuit):
+    """W and nf of M1 in the copy's tail schematic, as that copy was built."""
+    path = Path(work) / circuit / "schematic" / "tamsa_lvtail.sch"
+    if not path.is_file():
+        raise MeasError(f"{path}: no such file")
+    match = re.search(r"\{name=M1 [^}]*?\bW=([0-9.]+) nf=([0-9]+)", path.read_text())
+    if match is None:
+        raise MeasError(f"{path}: no M1 with W and nf")
+    return match[1], match[2]
+
+
 def document(work, circuits, corners, samples, limits_path):
     commit, changed = source(work)
+    lv_w, lv_nf = m1_size(work, "lvtail")
+    plain_w, plain_nf = m1_size(work, "plain")
     limit = limits(limits_path)
     for circuit in circuits:
         circuit.built()
@@ -373,7 +386,7 @@ def document(work, circuits, corners, samples, limits_path):
         " it with a plain tail, given by compare/plain_tail.patch. There M2 keeps its size and"
         " drain, its gate sits on the diode-connected M1, and the error amplifier, Cc, Rc and the"
         " start-up device M10 are taken out. M1 then sits at its own VSG, below M2's VSD, so"
-        " it is widened from W=128 (16 fingers) to W=147 (18 fingers), which brings M2's current"
+        f" it is widened from W={lv_w} ({lv_nf} fingers) to W={plain_w} ({plain_nf} fingers), which brings M2's current"
         " at tt in hold to the low-voltage tail's. The cell's ports are unchanged and no other block differs.",
         "",
         "## View",

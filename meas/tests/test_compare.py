@@ -70,6 +70,11 @@ def log(work, name, run_name, rows=(), status=0, view=VIEW):
 
 def circuit(work, name, m2_ua, offsets, shifts, view=VIEW):
     spec = work / name / "build" / "signoff"
+    # the tail schematic of the copy, whose M1 the document names
+    (work / name / "schematic").mkdir(parents=True)
+    size = "W=150 nf=18" if name == "plain" else "W=128 nf=16"
+    (work / name / "schematic" / "tamsa_lvtail.sch").write_text(
+        f"C {{sky130_fd_pr/pfet_01v8_lvt.sym}} 600 -300 0 0 {{name=M1 L=0.6 {size} mult=1}}\n")
     log(work, name, "make", view=None)
     if name == "plain":
         log(work, name, "patch", view=None)

@@ -141,8 +141,8 @@ parameters from the transistors at the corner and compares the two on the functi
 levels. The model carries the records too long for transistors (`doc/records.md`). The
 datasheet (`doc/datasheet.md`) gives every row of the specification as min, typ and max over the
 five corners, with its plots, the long records and the comparison with a plain tail, where the
-low-voltage tail holds M2's current within 3 % over the common-mode span against 11 to 16 % and
-cuts the worst sample's common-mode shift by 1.6 to 1.8 times (`make compare`, tail from its
+low-voltage tail holds M2's current within 1.5 % over the common-mode span against 11 to 16 % and
+cuts the worst sample's common-mode shift by 5.0 to 8.6 times (`make compare`, tail from its
 schematic).
 
 ## Use

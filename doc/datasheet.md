@@ -212,28 +212,27 @@ the common-mode sweep is the model's extrapolation of a slope taken over that sp
 ## Low-voltage tail against a plain tail
 
 `make compare` (recorded in "Low-voltage tail against a plain tail" in `doc/`) replaces the tail
-by a plain one, M2 mirroring a diode-connected M1 at the same current (114.83 uA against
-114.68 uA at tt in hold), and runs offset and common-mode shift over 40 mismatch samples on the
-transistors, with tamsa_ota extracted and the tail from its schematic in both circuits.
+by a plain one, M2 mirroring a diode-connected M1 at the same current (112.82 uA against
+112.25 uA at tt in hold), and runs offset and common-mode shift over 40 mismatch samples on the
+transistors, with tamsa_ota extracted and the tail from its schematic in both circuits (copies of
+the work tree at ee36f4c, the circuit of 1be76bc).
 
 | figure | low-voltage tail | plain tail |
 |---|---|---|
-| M2 current change over VICM 0.75 to 1.05 V, tt | 2.86 % | 10.96 % |
-| M2 current change over VICM 0.75 to 1.05 V, ss_cold | 1.87 % | 15.66 % |
-| offset sigma, 40 samples, tt | 1.956 mV | 1.968 mV |
-| common-mode shift, worst of 40 samples, tt | 0.152 mV | 0.280 mV |
-| common-mode shift, worst of 40 samples, ss_cold | 0.432 mV | 0.685 mV |
-| common-mode shift without mismatch, ss_cold | 0.295 mV | 0.022 mV |
-| same, inputs 1 us later | 0.005 mV | 0.011 mV |
+| M2 current change over VICM 0.75 to 1.05 V, tt | 1.51 % | 11.00 % |
+| M2 current change over VICM 0.75 to 1.05 V, ss_cold | 1.42 % | 15.71 % |
+| offset sigma, 40 samples, tt | 1.965 mV | 1.979 mV |
+| common-mode shift, worst of 40 samples, tt | 0.057 mV | 0.287 mV |
+| common-mode shift, worst of 40 samples, ss_cold | 0.082 mV | 0.700 mV |
+| common-mode shift without mismatch, ss_cold | 0.012 mV | 0.023 mV |
+| same, inputs 1 us later | 0.004 mV | 0.011 mV |
 
-The low-voltage tail holds M2's current to within 3 % over the common-mode span where the plain
-tail moves it by 11 to 16 %, and it cuts the worst sample's common-mode shift by 1.6 to 1.8 times.
-The offset, which the tail does not set, is unchanged. The cmshift bench takes its reference
-sample 548 ns after the start of the supply ramp, while x is still settling at ss_cold (vdd - x
-is 0.22 V there, below the tail's compliance). Its figure at ss_cold therefore carries start-up
-settling, which is larger with the low-voltage tail than with the plain one: with the inputs 1 us
-later the shift without mismatch falls to 0.005 mV, against 0.011 mV for the plain tail. The mismatch samples were not rerun that way, so the
-cm_shift figures at ss_cold, here and in the characteristics, include that settling.
+The low-voltage tail holds M2's current to within 1.5 % over the common-mode span where the plain
+tail moves it by 11 to 16 %, and it cuts the worst sample's common-mode shift by 5.0 times at tt
+and 8.6 times at ss_cold. The offset, which the tail does not set, is unchanged. The cmshift
+bench takes its reference sample 548 ns after the start of the supply ramp; with the inputs 1 us
+later the shift without mismatch at ss_cold falls from 0.012 to 0.004 mV, so the start-up
+settling that the cm_shift figures at ss_cold carry is under 0.01 mV.
 
 ## Plots
 
