@@ -297,7 +297,7 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - Three attempts (M9 at 20 uA, a capacitor from x to y, a degenerated amplifier) and a
        fourth series (M9 current up, capacitance from x to vss and to y, Cc, faster CMFB sinks)
        each lost a margin or settled worse (doc/failures.md). Fixed the other way: the amplifier
-       at 0.3 of its current and equal current densities (M9 3 uA, M5 and M6 W = 48 um), with
+       at 0.3 of its current and equal current densities (M9 2.8 uA, M5 and M6 W = 48 um), with
        its mirror at L = 1 um, so that the loop no longer chases the step of x and M2 keeps its
        current through the hold; drawn.
      - ``signoff sim signoff/tamsa.toml dmloop cmloop tailloop window tail`` at the five corners:
@@ -343,11 +343,13 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - moderate
      - Partly mended by the fix of D3: M2 no longer loses current through the hold, and the
        output common mode is now 16 to 41 mV under vocm, within 7.5 mV over the span at each
-       corner (0.809 V at fs_hot, 1.05 V). The rest is cmfb under vbcm (the CMFB sinks take less
-       current in hold than vbcm sets) and the switched-capacitor level shift; raising it raises
+       corner (0.809 V at fs_hot, 1.05 V). On the circuit before, the rest at fs_hot was 26 mV of
+       cmfb under vbcm and 45 mV from the switched-capacitor level shift (one dmloop run, not
+       repeated on the present circuit); raising it raises
        x by as much, which the tail's compliance at ss_cold and VICM 0.75 V (0.022 V of margin)
        leaves little room for without a new VCMI. The low side still reaches 0.559 V at full
-       scale. Stated in the datasheet (Output common mode).
+       scale. Stated in the datasheet (Output common mode) and listed in signoff/pending
+       (output_swing).
      - CI run of 1be76bc: op_hold_ocm printed by dmloop at every corner and both ends, 0.809 to
        0.834 V; function and settle hold at every point (0.33 mV and 0.0021 % at worst).
 

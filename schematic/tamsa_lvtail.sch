@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {low-voltage tail source (You, Embabi, Duque-Carrillo, Sanchez-Sinencio, "An Improved Tail Current Source for Low Voltage Applications", Sec. II), turned over for a PMOS pair} -400 -720 0 0 0.3 0.3 {}
-T {the amplifier holds y at x, so M1 and M2 see the same VDS and M2 copies M1's fixed current twice (56 and 112 uA at tt)} -400 -680 0 0 0.25 0.25 {}
+T {the amplifier holds y at x over many cycles, so M1 and M2 see the same VDS and M2 copies M1's fixed current twice (56 and 112 uA at tt); within a hold y trails x, 80 to 100 mV at the held sample} -400 -680 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -530 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=x}
@@ -20,8 +20,8 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {W=7.2 L=1 nf=4: four 1.8 um fingers, the current density
 of the first cut's 12/0.5 at 5 uA, so VDSsat stays 50 mV under
-|VGS(M2)| at fs_hot. At L=0.5 and 1.5 uA the mirror's VDS
-mismatch left y 9 mV from x and the Rout ratio 13 at fs_hot} -60 -255 0 0 0.2 0.2 {}
+|VGS(M2)| at fs_hot. At L=0.5 and 1.5 uA the tail bench
+left y 9 mV from x and the Rout ratio 13 at fs_hot} -60 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=1 W=7.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=m}
@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 170 270 0 1 {name=l25 lab=s}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 170 330 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 170 300 0 1 {name=l28 lab=vss}
-T {W=2.4 L=1 nf=2: 3 uA at tt, the amplifier scaled to 0.3 at
-equal densities. y then slews at about 4 mV/ns, and the loop no
+T {W=2.4 L=1 nf=2: 2.8 uA at tt, the amplifier scaled to 0.3 at
+equal densities. y then moves at 2 to 4 mV/ns, and the loop no
 longer chases the 0.27 V step of x at hold start, which at 10 uA
 cut M2 for 40 ns (12 mV of x at fs_hot); 5 uA half follows it} 90 345 0 0 0.2 0.2 {}
 

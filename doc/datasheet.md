@@ -145,9 +145,9 @@ tamsa_lvtail extracted):
 
 With a full-scale output of 0.25 V per side about that level, the low side reaches 0.559 V at
 fs_hot and 0.570 V at tt, under the 0.6 V of the plan's swing per side; the held samples still
-meet the function and settle rows there. In hold cmfb sits under vbcm (0.644 V at fs_hot): the CMFB
-sinks need less current in hold than vbcm gives them, and the switched-capacitor level shift adds
-to that. Not corrected: raising the hold common mode raises x by as much, which the tail's
+meet the function and settle rows there. On the circuit before the tail amplifier was scaled, one
+dmloop run at fs_hot and VICM 1.05 V put 26 mV of the shortfall in cmfb sitting under vbcm and
+45 mV in the switched-capacitor level shift; that split was not measured again. Not corrected: raising the hold common mode raises x by as much, which the tail's
 compliance at ss_cold and VICM 0.75 V (22 mV of margin) leaves little room for without a new VCMI.
 
 ## Model
@@ -205,8 +205,7 @@ model, so SNDR and ENOB below are those of the sampling network and not of the w
 | slow full-scale ramp, INL against the best-fit line, kT/C off, 12-bit LSB | 5.6e-05 LSB | 0.0014 LSB (ss_hot) |
 | common-mode sweep 0.6 to 1.2 V, largest held shift from 0.9 V | 0.0033 mV | 0.0039 mV (ff_cold) |
 
-With kT/C off the model's held value is linear to well under a 12-bit LSB at every corner; its
-largest time constant, 2.7 ns at ss_hot, leaves it settled 40 ns into hold. Outside 0.75 to 1.05 V
+With kT/C off the model's INL stays under 0.002 of a 12-bit LSB at every corner. Outside 0.75 to 1.05 V
 the common-mode sweep is the model's extrapolation of a slope taken over that span.
 
 ## Low-voltage tail against a plain tail
@@ -231,8 +230,9 @@ The low-voltage tail holds M2's current to within 1.5 % over the common-mode spa
 tail moves it by 11 to 16 %, and it cuts the worst sample's common-mode shift by 5.0 times at tt
 and 8.6 times at ss_cold. The offset, which the tail does not set, is unchanged. The cmshift
 bench takes its reference sample 548 ns after the start of the supply ramp; with the inputs 1 us
-later the shift without mismatch at ss_cold falls from 0.012 to 0.004 mV, so the start-up
-settling that the cm_shift figures at ss_cold carry is under 0.01 mV.
+later the shift without mismatch at ss_cold falls from 0.012 to 0.004 mV, so without mismatch
+the start-up settling in the ss_cold figure is under 0.01 mV; the mismatch samples were not rerun
+that way.
 
 ## Plots
 

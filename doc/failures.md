@@ -261,24 +261,26 @@ three or two times at equal current densities (M9, M5 and M6, M7 and M8) with 3 
 window but left 12.4 and 34.4 deg in track at ff_cold (50.2 deg with Cc at 1 pF, then 9.87 mV), and
 the hold loops found no crossover at fs_hot. The kick is the hold common mode's own step, beta
 (VOCM - VICM) in the plan's window, and both loops that settle it would need to be about 1.5 times
-faster in hold at fs_hot; no change to the tail alone gave that. None adopted.
+faster in hold at fs_hot; no change that sped the tail up gave that. None adopted.
 
 **Hold-start kick, the amplifier scaled down (adopted).** The fourth series sped the tail loop up;
-the other way is to let it not chase the step at all. With M9 at 3 uA (W = 2.4 um) the amplifier
-slews y at about 4 mV/ns, y stays about 0.1 V above x at the held-sample instant, and M2 keeps its
-current through the hold: on the extracted netlists edited in copies of the CI run's dmloop decks,
-2 uA gave 2.1 to 4.7 mV, 3 uA 0.1 to 2.4 mV and 5 uA 3.3 to 5.6 mV at VICM 1.05 V (fs_hot, ss_hot,
-ss_cold, tt), x then within 6 mV of its operating point from 12 ns into hold on. The tail bench
-then gave a Rout ratio of 8.65 at fs_hot (limit 10), with y 14.5 mV from x at vdd - x = 0.25 V: the
-mirror M7 and M8 at 1.5 uA and L = 0.5 um no longer copied across their 0.1 V of VDS difference.
-The adopted amplifier is the old one at 0.3 of its current and equal current densities (M5 and M6
+the other way is to let it not chase the step at all. On the extracted netlists with M9's fingers
+narrowed in copies of the CI run's dmloop decks, M9 at W = 1.6, 2.4 and 4 um (about 2, 3 and 5 uA)
+gave 2.1 to 4.7, 0.1 to 2.4 and 3.3 to 5.6 mV at VICM 1.05 V (fs_hot, ss_hot, ss_cold, tt); at
+2.4 um x stays within 6 mV of its operating point from 12 ns into hold on. Drawn with M9 alone
+narrowed, the tail bench gave a Rout ratio of 8.65 at fs_hot (limit 10), y 14.5 mV from x at
+vdd - x = 0.25 V (signoff run of `signoff/tamsa_lvtail.toml`); with the pair and mirror also at
+0.3 of their width and L = 0.5 um, 13 and 9.1 mV; with the mirror at L = 1 um, 82 to 328 and about
+1 mV (tail bench on edited extracted netlists). The adopted amplifier is the old one at 0.3 of its current and equal current densities (M5 and M6
 at W = 48 um, M9 at 2.4 um) with the mirror at L = 1 um (W = 7.2 um), drawn. signoff run of
 `signoff/tamsa_lvtail.toml`: DRC and LVS clean, tail_rout 82.2 to 328 x, tail_flat 0.137 % at worst,
 fault caught. `signoff sim signoff/tamsa.toml dmloop cmloop tailloop window tail` at the five
 corners (extracted OTA and tail): op rows 0.08 to 1.26 mV (ss_cold, VICM 1.05 V), pm_tail 74.5 deg
 or more (crossover 3.8 to 9.3 MHz), window_m9 0.081 V (0.005 V before), window_m8 0.034 V,
 window_tail 0.022 V, tail_headroom 0.097 V. The output common mode in hold rose from 0.779 to
-0.809 V at fs_hot and VICM 1.05 V, since M2 is no longer cut through the hold.
+0.809 V at fs_hot and VICM 1.05 V, since M2 is no longer cut through the hold. In dmloop's deck of
+the CI run of 1be76bc, written out at tt and fs_hot (VICM 1.05 V): M9 carries 2.75 and 2.56 uA on
+average, y moves at 2 to 4 mV/ns and trails x by 80 and 101 mV at the held sample.
 
 **Mirror margin on the drawn tail.** With the tail drawn, M8 kept 47 mV of VDS - VDSsat at fs_hot
 and VICM 1.05 V (rows saturation and window_m8 missed in the CI run), 6 mV less than on the
