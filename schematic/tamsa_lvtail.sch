@@ -13,21 +13,20 @@ C {devices/ipin.sym} -400 -470 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=vbnc}
 
 T {mirror load} 0 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=1 W=7.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=1 W=28.8 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=m}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=m}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {W=7.2 L=1 nf=4: four 1.8 um fingers, the current density
-of the first cut's 12/0.5 at 5 uA, so VDSsat stays 50 mV under
-|VGS(M2)| at fs_hot. At L=0.5 and 1.5 uA the tail bench
-left y 9 mV from x and the Rout ratio 13 at fs_hot} -60 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=1 W=7.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=28.8 L=1 nf=16: sixteen 1.8 um fingers. At a quarter of
+the old density VDSsat falls, so M8 keeps 0.09 V over its 50 mV
+at fs_hot, VICM 1.05 V; y sits 5 mV under x there} -60 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M8 L=1 W=28.8 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=m}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=z}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
-T {W=7.2 L=1 nf=4: matches M7} 240 -255 0 0 0.2 0.2 {}
+T {W=28.8 L=1 nf=16: matches M7} 240 -255 0 0 0.2 0.2 {}
 
 T {reference and output} 600 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M1 L=0.6 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -48,20 +47,20 @@ and 0.25 V at fs_hot (vdd - x = 0.4 V); at L=0.5 the drawn
 M8 kept only 47 mV of VDS - VDSsat at fs_hot} 840 -255 0 0 0.2 0.2 {}
 
 T {error amplifier} 0 -110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=48 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M6 L=0.5 W=192 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l17 lab=m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=y}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l19 lab=s}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l20 lab=vss}
-T {W=48 L=0.5 nf=16: weak inversion at 1.5 uA, the density
-of the first cut's 160 um at 5 uA, so that s sits high
-enough for M9 at the lowest x (fs_hot)} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=48 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W=192 L=0.5 nf=64: deep weak inversion at 1.4 uA. Each doubling
+of W lowers VGS by about 28 mV hot and 18 mV cold, so s rises for
+M9 at fs_hot by more than it costs tail_headroom at ss_cold} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=192 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l21 lab=z}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l22 lab=x}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l23 lab=s}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
-T {W=48 L=0.5 nf=16: matches M6} 240 45 0 0 0.2 0.2 {}
+T {W=192 L=0.5 nf=64: matches M6} 240 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=M9 L=1 W=2.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 270 0 1 {name=l25 lab=s}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l26 lab=vbn}
