@@ -323,10 +323,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1760 0 0 {name=Cdec model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1280 1730 0 1 {name=l203 lab=vcmi}
 C {devices/lab_pin.sym} 1280 1790 0 1 {name=l204 lab=vss}
 T {W=L=27: 1.5 pF holds vcmi against the top plate} 1220 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1760 0 0 {name=Cbot model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1760 0 0 {name=Cbot model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1730 0 1 {name=l255 lab=bot}
 C {devices/lab_pin.sym} 1600 1790 0 1 {name=l256 lab=vss}
-T {W=L=22: 1 pF, steadies bot while it floats between the input and flip switches, so the bootstraps' turn-off and x no longer drag the top plates} 1540 1810 0 0 0.2 0.2 {}
+T {W=L=16: 0.5 pF, steadies bot while it floats between the input and flip switches, so the bootstraps' turn-off and x no longer drag the top plates} 1540 1810 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2080 0 0 {name=Cw_bot m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 2050 0 1 {name=l205 lab=bot}
 C {devices/lab_pin.sym} 0 2110 0 1 {name=l206 lab=vss}
