@@ -6,10 +6,10 @@
 set sizes {
     M1   pfet_01v8_lvt      128   0.6   16  16  2
     M2   pfet_01v8_lvt      256   0.6   32  32  2
-    M7   pfet_01v8_lvt      7.2   1     4   4   2
-    M8   pfet_01v8_lvt      7.2   1     4   4   2
-    M5   nfet_01v8_lvt      48    0.5   16  16  2
-    M6   nfet_01v8_lvt      48    0.5   16  16  2
+    M7   pfet_01v8_lvt      28.8  1     16  16  2
+    M8   pfet_01v8_lvt      28.8  1     16  16  2
+    M5   nfet_01v8_lvt      192   0.5   64  64  2
+    M6   nfet_01v8_lvt      192   0.5   64  64  2
     M9   nfet_01v8          2.4   1     2   2   1
     M3   nfet_01v8          48    1     12  12  2
     M4   nfet_01v8          12    0.5   3   3   1
