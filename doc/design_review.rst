@@ -180,10 +180,10 @@ schematic run, at every corner.
      - The tail's Rout ratio was taken at 1 Hz only, and the sign at the worst point only.
      - moderate
      - The tail bench prints the sign at every point and the ratio at 1, 3 and 10 MHz.
-     - tail, tt, extracted (signoff/tamsa_lvtail.toml): signs positive from 0.25 to 0.4 V and negative at
-       0.5 and 0.6 V, as at 0.6 V at every corner, which the row's magnitudes allow (R5);
-       ratio 12.6, 4.24 and 1.15 at 1, 3 and 10 MHz against 55.8 at 1 Hz. CI run of 1be76bc,
-       with the amplifier of D3: 15.9, 5.09 and 1.30 against 89.2 at 1 Hz.
+     - ``signoff sim signoff/tamsa_lvtail.toml tail --corner tt`` on the work tree of the model
+       review, circuit of commit f7bcaa7 (tail extracted): rout_sign -1 at every point, 0.25,
+       0.3, 0.4, 0.5 and 0.6 V, which the row's magnitudes allow (R5); rout_ratio 15.9, 5.09 and
+       1.30 at 1, 3 and 10 MHz against 89.2 at 1 Hz (tail_rout, at least 10).
    * - C6
      - x fell below the amplifier's specified range at hold start, and M9 had no headroom.
      - moderate
@@ -358,8 +358,10 @@ Review of the model and the tail comparison
 -------------------------------------------
 
 Cases found while the real-number model was fitted to the transistors and while the low-voltage
-tail was compared with a plain tail (``make compare``). Figures from
-``signoff sim signoff/tamsa.toml model --corner CORNER`` (tamsa_ota and tamsa_lvtail extracted).
+tail was compared with a plain tail (``make compare``), and the model cases D4 to D6 of the review
+of the drawn core. Model figures from ``signoff sim signoff/tamsa.toml model --corner CORNER
+--samples 0`` on the work tree of the model review (meas/model.py with --sample 17), circuit of
+commit f7bcaa7 (tamsa_ota and tamsa_lvtail extracted), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -378,28 +380,41 @@ tail was compared with a plain tail (``make compare``). Figures from
      - serious
      - ota_ac prints beta as the top plates' differential response to the outputs' at 1 MHz,
        above the keepers' corners and far below crossover; the model bench reads it there.
-     - model, tt: beta 0.847, loop gain A beta 65.3 dB, err_mv 0.094 mV. The planted fault
-       sampler_cs_quarter (Cs at 17.5 um on a side) fails model_ktc in the CI run of 8bb5b13:
-       151.3 uVrms against 100, with Cs 0.623 pF and beta 0.581.
+     - model, tt: beta 0.847, loop gain A beta 65.19 dB, err_mv 0.020 mV (0.0145 mV from the
+       model bench of commit f7bcaa7 itself). The planted fault sampler_cs_quarter (Cs at 17.5 um
+       on a side), applied to a copy of the same work tree with ``make netlist``, fails
+       model_ktc there: 151.4 uVrms against 100, with Cs 0.623 pF and beta 0.581.
    * - M2
-     - The model is one slew rate and one time constant. The time constant is fitted to the
-       error between 1 % and 0.01 % of the settle bench's step, where a slower part of the
-       response dominates at ss_hot, so the model settles slower than the transistors there.
-     - minor
-     - None: the model's held samples at 40 ns stay within the model row, and its settling
-       figure is printed beside the transistors' (model_settle against settle).
-     - model, ss_hot: tau 4.93 ns, model_settle 0.022 % against the transistors' 0.0093 %
-       (settle, CI run), err_mv 0.353 mV, the largest of the five corners.
+     - The model was one slew rate and one time constant, fitted to the error between 1 % and
+       0.01 % of the settle bench's step, and model_settle a formula from the two (D5): at tt
+       2.7e-6 % against the transistors' 3.1e-4 % (116 times too fast), because the transistors'
+       error falls with about 2 ns only down to about 1e-4 of the step, and from there with about
+       11 ns.
+     - serious
+     - The model settles with two time constants: the part W2 of each hold step decays with TAU2
+       from hold start, the rest slews and settles with TAU. The three are fitted together over
+       the settle run's error from 1e-2 down to 5e-7 of the step (W2 the larger of the two long
+       holds'). model_settle is the settle bench's figure on the model run on that bench's own
+       stimulus, printed beside the transistors' figure of the same run (settle_tr_pct).
+     - model, tt: TAU 2.02 ns, TAU2 10.8 ns, W2 182 ppm; model_settle 2.27e-4 % against
+       settle_tr_pct 2.09e-4 %; err_mv 0.020 mV. ss_hot: TAU 2.21 ns, TAU2 14.7 ns, W2 565 ppm;
+       model_settle 1.85e-3 % against 1.69e-3 %; err_mv 0.031 mV.
    * - M3
-     - The model's common-mode gain is one slope, taken from the zero-input samples of the
-       cmshift bench, so the level-dependent part of the common-mode shift (the cmshift bench's
-       worst is at +-0.4 V) is not modelled.
-     - minor
-     - None: the model row compares the held samples at three common modes and holds; the
-       cmsweep record says that ACM is linear and its extrapolation beyond 0.75 to 1.05 V is
-       the model's.
-     - model, tt: ACM -0.025 mV/V (0.004 mV over 150 mV) against cm_shift_nominal 0.082 mV at
-       tt (``signoff sim signoff/tamsa.toml cmshift --corner tt``).
+     - The model's common-mode gain was one slope, taken from the zero-input samples of the
+       cmshift bench, and model_cm a formula from it: 0.0016 mV against the transistors' 0.026
+       mV at tt (D6), while the bench's worst is at +-0.4 V.
+     - moderate
+     - The common-mode gain is taken at each input level of the cmshift run (slope of the held
+       output over its three common modes) and is a quadratic in the level in the model (ACM,
+       ACM_S, ACM_SS); model_cm is the cmshift bench's figure on the model run on that bench's
+       own stimulus, printed beside the transistors' figure of the same run (cm_tr_mv).
+     - model, tt: ACM -0.011 mV/V at zero input, model_cm 0.0079 mV against cm_tr_mv 0.0261 mV
+       on the same stimulus. The rest is the bench's start, not common-mode gain: its VICM0
+       samples are its first three (548 to 748 ns). A copy of benches/cmshift.sp that holds -0.4,
+       0 and +0.4 V twice at each common mode (same header and cells) gave 0.2103 and 0.2309 mV
+       at -0.4 V and VICM 0.9 V, 21 uV apart at one common mode, and against its second pass at
+       0.9 V the largest move at 0.75 and 1.05 V is 0.0092 mV; the model bench's function runs
+       at the three common modes (same levels, same instants) move by 0.0066 mV at most.
    * - M4
      - The cmshift bench takes its reference sample 548 ns after the start of the supply ramp,
        while x is still settling at ss_cold (vdd - x 0.22 V), so its figure there carries
@@ -421,6 +436,22 @@ tail was compared with a plain tail (``make compare``). Figures from
      - Own rows startup_span and boot_start_span run the startup bench at VICM 0.75 and 1.05 V at
        every corner.
      - ``signoff sim signoff/tamsa.toml startup --corner tt,ss_cold,ss_hot,ff_cold,fs_hot --at
-       vicm=0.75,1.05`` (extracted core): cycles 3 at worst (ss_hot, fs_hot), boot_cycles 3
-       (ff_cold), as at VICM 0.9 V.
+       vicm=0.75,1.05 --samples 0`` on the work tree of the model review, circuit of commit
+       f7bcaa7 (extracted core): cycles 2 at every corner and both ends but fs_hot at 1.05 V
+       (3), boot_cycles 2 at every one.
 
+   * - D4
+     - The model row (err_mv at most 1 mV, locked) could not catch a broken model: on the CI's tt
+       tables a model without finite gain and offset gave 0.254 mV, and the offset term never
+       met the transistors (VOS -0.5 uV without mismatch).
+     - serious
+     - Own row model_match (at most 0.1 mV): the largest difference of held samples over the
+       function bench at three common modes, the settle and cmshift stimuli, and mismatch sample
+       17 (cmshift and function at 0.9 V, drawn as signoff draws sample 17: MC_MM_SWITCH=1 and
+       .option seed=17), with that sample's own offset and common-mode gain. The planted fault
+       model_finite_gain_dropped (tests/faults) drops the finite gain from model/tamsa.sv.
+     - model, tt: match_mv 0.0245 mV (sample 17: held offset -4.09 mV, its error 0.0245 mV).
+       The same tables with the model's terms taken out: without finite gain 0.289 mV (0.254 on
+       the function levels), without offset 4.11 mV (sample 17), without both 4.34 mV. The fault
+       on a copy of the work tree: match_mv 0.289 mV, model_match missed, the model row met
+       (err_mv 0.254 mV).

@@ -2,7 +2,7 @@
 
 set usage "usage: records.tcl spectrum|linearity|cmsweep --doc FILE --origin TEXT CORNER=PARAMS..."
 set names {TAU SLEW GAIN BETA CS VOS ACM VICM0 VOCM VDD TEMP}
-set optional {TAU_RESET}
+set optional {TAU_RESET TAU2 W2 ACM_S ACM_SS}
 
 # the records' own choice, whatever the parameter file says
 set own {STEP SEED NOISE}

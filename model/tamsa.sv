@@ -8,11 +8,15 @@ module tamsa #(
   parameter real CS = 2.45e-12,
   parameter real VOS = 0.0,
   parameter real ACM = 1.0e-3,
+  parameter real ACM_S = 0.0,
+  parameter real ACM_SS = 0.0,
   parameter real VICM0 = 0.9,
   parameter real VOCM = 0.85,
   parameter real VDD = 1.8,
   parameter real TEMP = 300.15,
   parameter real TAU_RESET = 1.0e-9,
+  parameter real TAU2 = 20.0e-9,
+  parameter real W2 = 0.0,
   parameter real STEP = 0.1e-9,
   parameter integer SEED = 1,
   parameter integer NOISE = 0
@@ -32,7 +36,7 @@ module tamsa #(
   // differential kT/C of both sampling capacitors, referred to the output by 1 + Cp/Cs
   localparam real SIGMA = $sqrt(2.0 * BOLTZMANN * TEMP / (BETA * CS));
 
-  real vs, vcs, noise, vf;
+  real vs, vcs, noise, vf, shift;
   real origin = 0.0, v0 = 0.0, target = 0.0;
   real vod = 0.0;
   real phi1_last = 0.0, phi1e_last = 0.0, phi2_last = 0.0;
@@ -43,22 +47,25 @@ module tamsa #(
     magnitude = value < 0.0 ? -value : value;
   endfunction
 
-  // differential output at time t along the trajectory that began at origin
+  // differential output at time t along the trajectory that began at origin: in hold, the part
+  // W2 of the step decays with TAU2 from hold start, and the rest slews and settles with TAU
   function real trajectory(input real t);
-    real elapsed, error, direction, slewing;
+    real elapsed, error, slow, direction, slewing;
     elapsed = t - origin;
     if (!holding) begin
       trajectory = v0 * $exp(-elapsed / TAU_RESET);
     end else begin
-      error = target - v0;
+      slow = W2 * (target - v0);
+      error = target - v0 - slow;
       direction = error < 0.0 ? -1.0 : 1.0;
       slewing = (magnitude(error) - SLEW * TAU) / SLEW;
       if (slewing <= 0.0)
         trajectory = target - error * $exp(-elapsed / TAU);
       else if (elapsed < slewing)
-        trajectory = v0 + direction * SLEW * elapsed;
+        trajectory = v0 + slow + direction * SLEW * elapsed;
       else
         trajectory = target - direction * SLEW * TAU * $exp(-(elapsed - slewing) / TAU);
+      trajectory = trajectory - slow * $exp(-elapsed / TAU2);
     end
   endfunction
 
@@ -69,7 +76,9 @@ module tamsa #(
       vcs = (vinp + vinn) / 2.0;
       // $dist_normal draws integers, so the draw is in millionths of a sigma
       noise = NOISE ? SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
-      vf = (vs + noise + VOS / BETA + ACM * (vcs - VICM0)) / (1.0 + 1.0 / (GAIN * BETA));
+      // common-mode term: the gain ACM at zero input, changing with the input level vs
+      shift = (ACM + ACM_S * vs + ACM_SS * vs * vs) * (vcs - VICM0);
+      vf = (vs + noise + VOS / BETA + shift) / (1.0 + 1.0 / (GAIN * BETA));
     end
     phi1e_last = phi1e;
   end

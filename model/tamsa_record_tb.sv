@@ -8,11 +8,15 @@ module tamsa_record_tb #(
   parameter real CS = 2.45e-12,
   parameter real VOS = 0.0,
   parameter real ACM = 1.0e-3,
+  parameter real ACM_S = 0.0,
+  parameter real ACM_SS = 0.0,
   parameter real VICM0 = 0.9,
   parameter real VOCM = 0.85,
   parameter real VDD = 1.8,
   parameter real TEMP = 300.15,
   parameter real TAU_RESET = 1.0e-9,
+  parameter real TAU2 = 20.0e-9,
+  parameter real W2 = 0.0,
   parameter real STEP = 0.1e-9,
   parameter integer SEED = 1,
   parameter integer NOISE = 0
@@ -36,8 +40,9 @@ module tamsa_record_tb #(
 
   tamsa #(
     .TAU(TAU), .SLEW(SLEW), .GAIN(GAIN), .BETA(BETA), .CS(CS), .VOS(VOS), .ACM(ACM),
-    .VICM0(VICM0), .VOCM(VOCM), .VDD(VDD), .TEMP(TEMP), .TAU_RESET(TAU_RESET), .STEP(STEP),
-    .SEED(SEED), .NOISE(NOISE)
+    .ACM_S(ACM_S), .ACM_SS(ACM_SS),
+    .VICM0(VICM0), .VOCM(VOCM), .VDD(VDD), .TEMP(TEMP), .TAU_RESET(TAU_RESET), .TAU2(TAU2),
+    .W2(W2), .STEP(STEP), .SEED(SEED), .NOISE(NOISE)
   ) dut (.vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn), .phi1(phi1), .phi1e(phi1e),
          .phi2(phi2));
 

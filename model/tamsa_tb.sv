@@ -8,7 +8,7 @@ module tamsa_tb;
   localparam real VICM0 = 0.9;
   localparam real VOCM = 0.85;
   localparam integer CYCLES = 401;
-  localparam integer CHECKS = 15;
+  localparam integer CHECKS = 20;
 
   // Every read falls on an output update 0.5 ns apart, and comes 1 fs after it.
   localparam real OUTPUT_STEP = 0.5e-9;
@@ -16,9 +16,10 @@ module tamsa_tb;
 
   real phi1 = 0.0, phi1e = 0.0, phi2 = 0.0;
   real offset_p, offset_n, gain_p, gain_n, settle_p, settle_n;
-  real slew_p, slew_n, common_p, common_n, noise_p, noise_n;
+  real slew_p, slew_n, common_p, common_n, noise_p, noise_n, tail_p, tail_n, level_p, level_n;
   real offset_outp, offset_outn, gain_outp, gain_outn, settle_outp, settle_outn;
   real slew_outp, slew_outn, common_outp, common_outn, noise_outp, noise_outn;
+  real tail_outp, tail_outn, level_outp, level_outn;
 
   integer cycle = 0;
   integer checks = 0, failures = 0;
@@ -52,6 +53,16 @@ module tamsa_tb;
     noise_dut (.vinp(noise_p), .vinn(noise_n), .voutp(noise_outp), .voutn(noise_outn),
                .phi1(phi1), .phi1e(phi1e), .phi2(phi2));
 
+  tamsa #(.STEP(OUTPUT_STEP), .TAU(1.0e-9), .TAU2(10.0e-9), .W2(0.01), .TAU_RESET(0.5e-9),
+          .SLEW(1.0e12), .GAIN(1.0e9), .BETA(1.0), .VOS(0.0), .ACM(0.0))
+    tail_dut (.vinp(tail_p), .vinn(tail_n), .voutp(tail_outp), .voutn(tail_outn),
+              .phi1(phi1), .phi1e(phi1e), .phi2(phi2));
+
+  tamsa #(.STEP(OUTPUT_STEP), .ACM(0.01), .ACM_S(0.02), .ACM_SS(0.05), .GAIN(1.0e9), .BETA(1.0),
+          .VOS(0.0))
+    level_dut (.vinp(level_p), .vinn(level_n), .voutp(level_outp), .voutn(level_outn),
+               .phi1(phi1), .phi1e(phi1e), .phi2(phi2));
+
   function automatic bit finite(input real value);
     return value == value && value - value == 0.0;
   endfunction
@@ -77,9 +88,11 @@ module tamsa_tb;
   integer unknowns = 0;
 
   always @(offset_outp or offset_outn or gain_outp or gain_outn or settle_outp or settle_outn
-           or slew_outp or slew_outn or common_outp or common_outn or noise_outp or noise_outn)
+           or slew_outp or slew_outn or common_outp or common_outn or noise_outp or noise_outn
+           or tail_outp or tail_outn or level_outp or level_outn)
     if (!finite(offset_outp + offset_outn + gain_outp + gain_outn + settle_outp + settle_outn
-                + slew_outp + slew_outn + common_outp + common_outn + noise_outp + noise_outn)) begin
+                + slew_outp + slew_outn + common_outp + common_outn + noise_outp + noise_outn
+                + tail_outp + tail_outn + level_outp + level_outn)) begin
       if (unknowns == 0) $display("FAIL unknown output at %.3f ns", $realtime * 1.0e9);
       unknowns = unknowns + 1;
     end
@@ -97,6 +110,9 @@ module tamsa_tb;
     drive(slew_p, slew_n, 0.5, VICM0);
     drive(common_p, common_n, 0.0, index == 1 ? 1.05 : index == 2 ? 0.75 : VICM0);
     drive(noise_p, noise_n, 0.0, VICM0);
+    drive(tail_p, tail_n, 0.4, VICM0);
+    drive(level_p, level_n, index == 1 || index == 2 ? 0.4 : -0.4,
+          index == 1 || index == 3 ? 1.05 : index == 2 || index == 4 ? 0.75 : VICM0);
   endtask
 
   // phases and inputs on the grid
@@ -125,7 +141,8 @@ module tamsa_tb;
 
   // held values of each cycle
   real offset_held, gain_high, gain_low, common_high, common_low, common_mid;
-  real settle_4ns, slew_2ns, slew_5ns, slew_held, reset_500ps;
+  real settle_4ns, slew_2ns, slew_5ns, slew_held, reset_500ps, tail_20ns;
+  real level_high[1:4];
   real noise_held, noise_sum = 0.0, noise_squares = 0.0;
   integer noise_count = 0;
 
@@ -136,7 +153,9 @@ module tamsa_tb;
     if (cycle == 2) settle_4ns = differential(settle_outp, settle_outn);
     #(1.0e-9);
     if (cycle == 2) slew_5ns = differential(slew_outp, slew_outn);
-    #(35.0e-9);
+    #(15.0e-9);
+    if (cycle == 2) tail_20ns = differential(tail_outp, tail_outn);
+    #(20.0e-9);
     check_common_mode;
     if (cycle == 2) offset_held = differential(offset_outp, offset_outn);
     if (cycle == 1) gain_high = differential(gain_outp, gain_outn);
@@ -145,6 +164,8 @@ module tamsa_tb;
     if (cycle == 2) common_low = differential(common_outp, common_outn);
     if (cycle == 3) common_mid = differential(common_outp, common_outn);
     if (cycle == 2) slew_held = differential(slew_outp, slew_outn);
+    if (cycle >= 1 && cycle <= 4)
+      level_high[cycle] = differential(level_outp, level_outn) - (cycle <= 2 ? 0.4 : -0.4);
     if (cycle >= 1) begin
       noise_held = differential(noise_outp, noise_outn);
       noise_sum = noise_sum + noise_held;
@@ -192,10 +213,20 @@ module tamsa_tb;
     // reset: exp(-1) of the held 0.5 V one TAU_RESET after phi1 rises
     check("reset", reset_500ps, 0.5 * $exp(-1.0), 2.0e-3, 1.0e3, "mV");
 
+    // slow tail: W2 of the 0.4 V step left after 20 ns of TAU2 = 10 ns, exp(-20) of TAU = 1 ns
+    check("slow tail", 0.4 - tail_20ns, 0.4 * 0.01 * $exp(-2.0), 0.1e-3, 1.0e3, "mV");
+
     // common-mode gain: ACM (vcs - VICM0) at 1.05, 0.75 and 0.90 V
     check("common-mode gain, 1.05 V", common_high, 1.5e-3, 0.2e-3, 1.0e3, "mV");
     check("common-mode gain, 0.75 V", common_low, -1.5e-3, 0.2e-3, 1.0e3, "mV");
     check("common-mode gain, 0.90 V", common_mid, 0.0, 0.2e-3, 1.0e3, "mV");
+
+    // common-mode gain at +-0.4 V: (0.01 + 0.02 vs + 0.05 vs^2) (vcs - VICM0), 0.026 at +0.4 V
+    // and 0.010 at -0.4 V
+    check("common-mode gain, +0.4 V at 1.05 V", level_high[1], 3.9e-3, 0.2e-3, 1.0e3, "mV");
+    check("common-mode gain, +0.4 V at 0.75 V", level_high[2], -3.9e-3, 0.2e-3, 1.0e3, "mV");
+    check("common-mode gain, -0.4 V at 1.05 V", level_high[3], 1.5e-3, 0.2e-3, 1.0e3, "mV");
+    check("common-mode gain, -0.4 V at 0.75 V", level_high[4], -1.5e-3, 0.2e-3, 1.0e3, "mV");
 
     // kT/C: sqrt(2 k T / (BETA CS)) = 128.7 uV over 400 holds; doubling CS, BETA or TEMP
     // moves it by 29 or 41 %

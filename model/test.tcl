@@ -39,8 +39,8 @@ if {$stage ne {run} || $status || [count_lines $text FAIL] || ![regexp {(?n)^PAS
 }
 
 # each planted bug on its own copy; a copy that does not compile catches nothing
-if {[llength $bugs] < 4} {
-    puts "FAIL planted bugs: [llength $bugs] patches in tests/cases, expected 4"
+if {[llength $bugs] < 6} {
+    puts "FAIL planted bugs: [llength $bugs] patches in tests/cases, expected 6"
     incr failures
 }
 foreach bug $bugs {
