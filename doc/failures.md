@@ -121,6 +121,45 @@ already floats and couples into the bottom plate; both plates move down together
 the flip switch closes, so the sampled charge is kept. VCMI at 0.53 V kept the lowest top plate
 at -0.01 V or higher at every corner (window bench), and 0.54 V keeps it higher still.
 
+**Top plates dragged down by the bootstraps' turn-off.** On the extracted core at ff_cold and
+VICM 1.05 V (a copy of the window deck with the plates, bot, the outputs and x written out,
+circuit of f7bcaa7) the lowest top plate, -0.051 V, came after phi2 fell and not at hold start.
+When the flip switch turns off, Mdrop_flip pulls its boost capacitor's bottom plate down while
+Mtrk_flip, whose gate is the still boosted switch gate, ties that plate to the output: the
+outputs fell by 0.31 V in 0.4 ns and took bot and the top plates with them. The input switch's
+turn-off does the same to the input (a 0.2 V dip through the bench's 50 ohm) after the top plate
+floats. With bot floating the top plate is light, so it follows x down through the pair's
+gate-source capacitance while x follows it, which about doubles the drop. The sampled charge is
+kept, since the top plate is isolated. Mdrop_flip at 0.42 um and Mdrop_in at 1 um raised the
+lowest plate by 54 mV; a capacitor from bot to vss of 0.5 pF raised it by 0.20 V and 1 pF by
+0.25 V (all at VCMI 0.54 V). The pull-downs stay as they were, because their size bears on
+device stress. Cbot went in at 1 pF first, but the loop benches' operating points then stood
+3.2 mV from the transient at ss_hot, VICM 0.75 V, against the 5 mV of the op rows, from the
+hold-start kick of
+the charged capacitor onto the outputs; at 0.5 pF the figure is 2.2 mV, and Cbot is 0.5 pF.
+Runs: the window deck of `signoff sim signoff/tamsa.toml window` copied and edited, and
+`signoff sim signoff/tamsa.toml dmloop --schematic --corner ss_hot --at vicm=0.75`.
+
+**The tail's bound against M9's and M8's.** With the top plate's room made, the tail's
+compliance at ss_cold (VICM 0.75 V) and M9 at fs_hot (VICM 1.05 V) bound VCMI from both sides,
+and M8 at fs_hot had 0.030 V over its 50 mV whatever VCMI was. On the schematic
+(`signoff sim signoff/tamsa.toml window --schematic`, `signoff sim signoff/tamsa_lvtail.toml tail
+--schematic`):
+
+| change | window_m9, fs_hot | window_m8, fs_hot | tail_headroom, ss_cold | Rout ratio, fs_hot |
+|---|---|---|---|---|
+| none (Cbot at 1 pF, VCMI 0.54 V) | 0.073 V | 0.031 V | 0.097 V | 104 x |
+| M5 and M6 at W = 96 um | 0.107 V | 0.030 V | 0.080 V | 108 x |
+| and M7, M8 at W = 14.4 um | 0.103 V | 0.065 V | 0.080 V | 67 x |
+| and M1, M2 at L = 0.7 um in place of the mirror | 0.103 V | 0.064 V | 0.062 V | 274 x |
+| M5 and M6 at W = 192 um, M7 and M8 at 14.4 um | 0.144 V | 0.065 V | 0.063 V | 67 x |
+| M5 and M6 at 192 um, M7 and M8 at 28.8 um, VCMI 0.47 V | 0.084 V | 0.087 V | 0.063 V | 23 x |
+
+In weak inversion each doubling of M5's width lowers its VGS by about 28 mV at 85 C and 18 mV at
+-40 C, so the amplifier's source rises for M9 at fs_hot by more than tail_headroom loses at
+ss_cold. The last line is adopted: VCMI at 0.47 V leaves the tail's compliance 0.100 V at ss_cold
+and every other window bound 0.075 V or more at the five corners on the schematic.
+
 ## Benches
 
 **Tail bench slow on the high-gain loop.** Each point of the 901-point gate sweep of the single
