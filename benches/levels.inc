@@ -1,2 +1,2 @@
 * top-plate reference, set from the hold common-mode window at all five corners
-.param vcmi_level=0.47
+.param vcmi_level=0.495

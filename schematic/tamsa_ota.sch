@@ -17,13 +17,13 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p10 lab=vbpc}
 C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=vbnc}
 C {devices/ipin.sym} -400 -180 0 0 {name=p12 lab=vbn}
 T {input pair} -40 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Min_p L=0.75 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Min_p L=1.1 W=440 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=fold_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=tail}
-T {W=160 L=0.75: 120 um2 for 1.4 mV pair sigma, gm 0.75 mS at 56 uA (tt, hold)} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Min_n L=0.75 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=440 L=1.1 nf=40: 484 um2, four times the first area, for a held offset sigma of 1.34 mV (offset stretch row); ten 11 um fingers a quarter of the centroid} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Min_n L=1.1 W=440 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=fold_n}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=inn}
