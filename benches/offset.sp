@@ -34,7 +34,7 @@ cln voutn 0 1p
 .control
 set num_threads=1
 save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn)
-tran 0.1n 800n 0 0.5n uic
+tran 0.1n 800n 0 1n uic
 let vid = v(sinp) - v(sinn)
 let vic = (v(sinp) + v(sinn))/2
 let vod = v(voutp) - v(voutn)

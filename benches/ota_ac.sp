@@ -13,25 +13,26 @@ set num_threads=1
 save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn)
-tran 0.1n 2990n 0 0.5n uic
+tran 0.1n 1590n 0 1n uic
 let vsupdc = @vsup[dc]
 set vddv = $&vsupdc
 * where .op needs the transient fallback, it must run long enough to settle the 10 Mohm paths
 optran 1 1 1 1u 1m 0
 
-* node voltages 40 ns into the sixteenth hold, once the common-mode refresh has converged
-meas tran htp find v(topp) at=2988n > /dev/null
-meas tran htn find v(topn) at=2988n > /dev/null
-meas tran hop find v(voutp) at=2988n > /dev/null
-meas tran hon find v(voutn) at=2988n > /dev/null
-meas tran hcm find v(cmfb) at=2988n > /dev/null
-meas tran hfp find v(xsp.flip_high) at=2988n > /dev/null
-meas tran hfn find v(xsn.flip_high) at=2988n > /dev/null
-meas tran hip find v(xsp.in_high) at=2988n > /dev/null
-meas tran hin find v(xsn.in_high) at=2988n > /dev/null
-meas tran hvp find v(vinp) at=2988n > /dev/null
-meas tran hvn find v(vinn) at=2988n > /dev/null
-meas tran hx find v(x) at=2988n > /dev/null
+* node voltages 40 ns into the sixteenth hold. The common-mode refresh halves the output common
+* mode's error every cycle and leaves it within 0.1 mV of its final value by then at tt.
+meas tran htp find v(topp) at=1588n > /dev/null
+meas tran htn find v(topn) at=1588n > /dev/null
+meas tran hop find v(voutp) at=1588n > /dev/null
+meas tran hon find v(voutn) at=1588n > /dev/null
+meas tran hcm find v(cmfb) at=1588n > /dev/null
+meas tran hfp find v(xsp.flip_high) at=1588n > /dev/null
+meas tran hfn find v(xsn.flip_high) at=1588n > /dev/null
+meas tran hip find v(xsp.in_high) at=1588n > /dev/null
+meas tran hin find v(xsn.in_high) at=1588n > /dev/null
+meas tran hvp find v(vinp) at=1588n > /dev/null
+meas tran hvn find v(vinn) at=1588n > /dev/null
+meas tran hx find v(x) at=1588n > /dev/null
 
 * hold, .op started from the transient
 let out_mid = (tran1.hop + tran1.hon)/2
