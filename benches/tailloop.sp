@@ -19,43 +19,44 @@ save v(topp) v(topn) v(cmfb) v(x) v(voutp) v(voutn) v(vinp) v(vinn)
 + v(iref) v(vbp) v(vbpc) v(vbnc) v(vbn) v(vbcm)
 + v(xsp.flip_high) v(xsn.flip_high) v(xsp.in_high) v(xsn.in_high)
 + v(xop) v(xon) i(vtail) i(vinjp) i(vinjn) v(zamp) v(zgate) i(vinjz)
-tran 0.1n 2990n 0 0.5n uic
+tran 0.1n 1590n 0 1n uic
 let vsupdc = @vsup[dc]
 set vddv = $&vsupdc
 * where .op needs the transient fallback, it must run long enough to settle the 10 Mohm paths
 optran 1 1 1 1u 1m 0
 
-* node voltages 40 ns into the thirtieth hold and track, once the common-mode refresh has converged
-meas tran htp find v(topp) at=2988n > /dev/null
-meas tran htn find v(topn) at=2988n > /dev/null
-meas tran hop find v(voutp) at=2988n > /dev/null
-meas tran hon find v(voutn) at=2988n > /dev/null
-meas tran hcm find v(cmfb) at=2988n > /dev/null
-meas tran hfp find v(xsp.flip_high) at=2988n > /dev/null
-meas tran hfn find v(xsn.flip_high) at=2988n > /dev/null
-meas tran hip find v(xsp.in_high) at=2988n > /dev/null
-meas tran hin find v(xsn.in_high) at=2988n > /dev/null
-meas tran hvp find v(vinp) at=2988n > /dev/null
-meas tran hvn find v(vinn) at=2988n > /dev/null
-meas tran hx find v(x) at=2988n > /dev/null
-meas tran biref find v(iref) at=2988n > /dev/null
-meas tran bvbp find v(vbp) at=2988n > /dev/null
-meas tran bvbpc find v(vbpc) at=2988n > /dev/null
-meas tran bvbnc find v(vbnc) at=2988n > /dev/null
-meas tran bvbn find v(vbn) at=2988n > /dev/null
-meas tran bvbcm find v(vbcm) at=2988n > /dev/null
-meas tran ttp find v(topp) at=2940n > /dev/null
-meas tran ttn find v(topn) at=2940n > /dev/null
-meas tran top find v(voutp) at=2940n > /dev/null
-meas tran ton find v(voutn) at=2940n > /dev/null
-meas tran tcm find v(cmfb) at=2940n > /dev/null
-meas tran tfp find v(xsp.flip_high) at=2940n > /dev/null
-meas tran tfn find v(xsn.flip_high) at=2940n > /dev/null
-meas tran tip find v(xsp.in_high) at=2940n > /dev/null
-meas tran tin find v(xsn.in_high) at=2940n > /dev/null
-meas tran tvp find v(vinp) at=2940n > /dev/null
-meas tran tvn find v(vinn) at=2940n > /dev/null
-meas tran tx find v(x) at=2940n > /dev/null
+* node voltages 40 ns into the sixteenth hold and track. The common-mode refresh halves the output
+* common mode's error every cycle and leaves it within 0.1 mV of its final value by then at tt.
+meas tran htp find v(topp) at=1588n > /dev/null
+meas tran htn find v(topn) at=1588n > /dev/null
+meas tran hop find v(voutp) at=1588n > /dev/null
+meas tran hon find v(voutn) at=1588n > /dev/null
+meas tran hcm find v(cmfb) at=1588n > /dev/null
+meas tran hfp find v(xsp.flip_high) at=1588n > /dev/null
+meas tran hfn find v(xsn.flip_high) at=1588n > /dev/null
+meas tran hip find v(xsp.in_high) at=1588n > /dev/null
+meas tran hin find v(xsn.in_high) at=1588n > /dev/null
+meas tran hvp find v(vinp) at=1588n > /dev/null
+meas tran hvn find v(vinn) at=1588n > /dev/null
+meas tran hx find v(x) at=1588n > /dev/null
+meas tran biref find v(iref) at=1588n > /dev/null
+meas tran bvbp find v(vbp) at=1588n > /dev/null
+meas tran bvbpc find v(vbpc) at=1588n > /dev/null
+meas tran bvbnc find v(vbnc) at=1588n > /dev/null
+meas tran bvbn find v(vbn) at=1588n > /dev/null
+meas tran bvbcm find v(vbcm) at=1588n > /dev/null
+meas tran ttp find v(topp) at=1540n > /dev/null
+meas tran ttn find v(topn) at=1540n > /dev/null
+meas tran top find v(voutp) at=1540n > /dev/null
+meas tran ton find v(voutn) at=1540n > /dev/null
+meas tran tcm find v(cmfb) at=1540n > /dev/null
+meas tran tfp find v(xsp.flip_high) at=1540n > /dev/null
+meas tran tfn find v(xsn.flip_high) at=1540n > /dev/null
+meas tran tip find v(xsp.in_high) at=1540n > /dev/null
+meas tran tin find v(xsn.in_high) at=1540n > /dev/null
+meas tran tvp find v(vinp) at=1540n > /dev/null
+meas tran tvn find v(vinn) at=1540n > /dev/null
+meas tran tx find v(x) at=1540n > /dev/null
 
 * hold
 * start .op from the transient, so that it converges without ngspice's transient fallback

@@ -58,7 +58,7 @@ would otherwise give.
 | phi2 | clock | hold phase |
 | iref | bias input | 20 uA sunk from vdd into the pin |
 | vocm | reference | output common mode, 0.85 V |
-| vcmi | reference | top-plate reference, 0.54 V |
+| vcmi | reference | top-plate reference, 0.495 V |
 
 ## Operating conditions
 
@@ -72,7 +72,7 @@ would otherwise give.
 | load per output | | 1 | | pF |
 | iref | | 20 | | uA |
 | vocm, through 100 ohm | | 0.85 | | V |
-| vcmi, through 100 ohm | | 0.54 | | V |
+| vcmi, through 100 ohm | | 0.495 | | V |
 
 Every figure below is simulated at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
 high passives), ss_hot (ss, 1.7 V, 85 C, high passives), ff_cold (ff, 1.9 V, -40 C, low
