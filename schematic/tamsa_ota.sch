@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=fold_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=tail}
-T {W=440 L=1.1 nf=40: 484 um2, four times the first area, for a held offset sigma of 1.34 mV (offset stretch row), forty 11 um fingers} -60 50 0 0 0.2 0.2 {}
+T {W=440 L=1.1 nf=40: 484 um2, four times the first area, for a held offset sigma of 1.43 mV with Cs at 5 pF (offset stretch row), forty 11 um fingers} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Min_n L=1.1 W=440 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=fold_n}

@@ -315,10 +315,10 @@ C {devices/lab_pin.sym} 620 1760 0 0 {name=l198 lab=phi1e_t}
 C {devices/lab_pin.sym} 660 1790 0 1 {name=l199 lab=vcmi}
 C {devices/lab_pin.sym} 660 1760 0 1 {name=l200 lab=vss}
 T {W=4: 0.7 ns with Cs, about 2 fC of charge} 580 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1760 0 0 {name=Cs model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1760 0 0 {name=Cs model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1730 0 1 {name=l201 lab=top}
 C {devices/lab_pin.sym} 960 1790 0 1 {name=l202 lab=bot}
-T {W=L=60: 7.2 pF, keeps beta at the larger pair's gate capacitance} 900 1810 0 0 0.2 0.2 {}
+T {W=L=50: 5 pF, keeps beta at the larger pair's gate capacitance; 7.2 pF gave 1.34 mV of offset but 73 dB of SFDR at ss_cold} 900 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1760 0 0 {name=Cdec model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1730 0 1 {name=l203 lab=vcmi}
 C {devices/lab_pin.sym} 1280 1790 0 1 {name=l204 lab=vss}
