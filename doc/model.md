@@ -171,7 +171,7 @@ given or left at their defaults. The records set STEP to 1 ns, SEED to 1 and NOI
 
 ## Model bench
 
-The bench `model` of `signoff/tamsa.toml` runs `python3 meas/model.py --sample 17` at the corner.
+The bench `model` of `signoff/tamsa.toml` runs `python3 meas/model.py --sample 14` at the corner.
 It runs the transistors (two ngspice runs at a time) and then the model (Icarus) on each
 transistor run's own stimulus through the replay bench, and prints the parameters and the
 comparison.
@@ -200,7 +200,11 @@ seeds are 1 to 40): the corner's header with the kit's `.param MC_MM_SWITCH=1` a
 seed=17`; the kit's `_mm` sections differ from the plain ones by that switch alone. Sample 17 was
 chosen once as the worst of offset_sigma's 40 samples at tt (-4.098 mV, doc/compare.md; its held
 offset in the model bench's cmshift run is -4.09 mV), so that the model's offset term meets the
-transistors; without mismatch the offset is -0.5 uV.
+transistors; without mismatch the offset is -0.5 uV. With the input pair at four times its area
+(commit e5506e1) sample 17 holds only -2.0 mV, so the bench compares on sample 14, the worst of
+the 40 on that circuit (3.50 mV input-referred in `signoff sim signoff/tamsa.toml offset
+--schematic --samples 40 --corner tt` with Cs at 5 pF, 3.50 mV held in the model bench's run
+there, match_mv 0.031 mV). The tables below were made with sample 17 on the circuit of f7bcaa7.
 
 Figures of the work tree on the circuit of f7bcaa7 (`signoff sim signoff/tamsa.toml model
 --corner tt --samples 0 -j 2`, tamsa_ota and tamsa_lvtail extracted), and of the same tables with
