@@ -1,6 +1,10 @@
 tail source output resistance and current against its output voltage
 .include build/netlist/tamsa_bias.spice
 
+* lowest vdd - x of the running circuit, which make crossings takes from the window bench
+.param vdx_low=0.25
+.csparam vdx_low={vdx_low}
+
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u
 xbias vdd 0 iref vbp vbpc vbnc vbn vbcm tamsa_bias
@@ -23,7 +27,7 @@ vgs vdds gs dc 0.4
 * so the headroom figures do not depend on device names inside the cell
 ez zcopy 0 xdut.z 0 1
 es scopy 0 xdut.s 0 1
-xm5copy zcopy x scopy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=160 nf=16
+xm5copy zcopy x scopy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=192 nf=64
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -72,16 +76,32 @@ foreach vdx 0.25 0.4
   echo "y_minus_x_0$&tag = $&y_minus_x"
 end
 
+* and at the running circuit's lowest vdd - x
+alter vx dc = $&vdx_low
+op
+let vdsat5 = @m.xm5copy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = v(xdut.z) - v(xdut.s) - vdsat5
+echo "vz_run = $&v(xdut.z)"
+echo "vamp_src_run = $&v(xdut.s)"
+echo "vds_margin_run = $&margin"
+
 * output resistance at 1 Hz
-echo "vdx rout_tail_ohm rout_single_ohm" > tail_rout.txt
+* the last row, marked 1, is the running circuit's lowest point
+echo "vdx rout_tail_ohm rout_single_ohm running" > tail_rout.txt
 foreach vdx 0.25 0.3 0.4 0.5 0.6
   alter vx dc = $vdx
   alter vxs dc = $vdx
   ac lin 1 1 1
   let rout_tail = real(-1/i(vx))
   let rout_single = real(-1/i(vxs))
-  echo "$vdx $&rout_tail $&rout_single" >> tail_rout.txt
+  echo "$vdx $&rout_tail $&rout_single 0" >> tail_rout.txt
 end
+alter vx dc = $&vdx_low
+alter vxs dc = $&vdx_low
+ac lin 1 1 1
+let rout_tail = real(-1/i(vx))
+let rout_single = real(-1/i(vxs))
+echo "$&vdx_low $&rout_tail $&rout_single 1" >> tail_rout.txt
 
 * the loop's gain falls above a few MHz, so the ratio is printed there too, at vdd - x = 0.25 V
 alter vx dc = 0.25
@@ -96,9 +116,13 @@ ac lin 1 10meg 10meg
 let ratio = abs(1/i(vx))/abs(1/i(vxs))
 echo "rout_ratio_10mhz = $&ratio"
 
-* current from x = 0.45 V up to vdd - 0.25 V
+* current from x = 0.45 V up to vdd - 0.25 V, or up to vdd - vdx_low on the same 10 mV grid
+* where the running circuit goes higher
 alter vx dc = 0.6
-dc vx 0.25 $v_end_value 0.01
+let below = ceil((0.25 - vdx_low) / 0.01 - 1e-6)
+let below = (below + abs(below)) / 2
+let v_start = 0.25 - 0.01 * below
+dc vx $&v_start $v_end_value 0.01
 let x_v = v(x)
 let i_tail_a = -i(vx)
 setscale x_v

@@ -45,6 +45,10 @@ let top_min = min(top_min_p, top_min_n)
 echo "top_min_v = $&top_min"
 let vdd_x = v(vdd)[length(v(vdd)) - 1] - v(xdut.x)[length(v(xdut.x)) - 1]
 echo "vdd_x_v = $&vdd_x"
+* lowest vdd - x over the four full-scale cycles, track and hold
+let vdd_x_wave = v(vdd) - v(xdut.x)
+meas tran vdd_x_min min vdd_x_wave from=800n to=1200n
+echo "vdd_x_min_v = $&vdd_x_min"
 * probes
 .endc
 .end

@@ -19,7 +19,18 @@ PAIR = ("xota.xmin_p", "xota.xmin_n")
 SAFETY = 0.05
 TAIL_COMPLIANCE = 0.25 + 0.1
 TOP_FLOOR = -0.1
-PROBE = re.compile(r"^sat\s+(\S+)\s+vds\s*=\s*(\S+)\s+vdsat\s*=\s*(\S+)\s*$")
+PROBE = re.compile(r"^sat\s+(\S+)\s+vds\s*=\s*(\S+)\s+vdsat\s*=\s*(\S+)\s+id\s*=\s*(\S+)\s*$")
+
+# the OTA's branches on each side, and the tail device that feeds the pair
+BRANCHES = {
+    "pair": "xota.xmin_{side}",
+    "sink": "xota.xmsink_{side}",
+    "cm": "xota.xmcm_{side}",
+    "casn": "xota.xmcasn_{side}",
+    "casp": "xota.xmcasp_{side}",
+}
+SIDES = ("p", "n")
+TAIL_DEVICE = "xtail.xm2"
 
 
 def subcircuit(netlist, cell):
@@ -81,8 +92,62 @@ def copies(devices):
         name = f"@m.xcopy{index}.m{model}"
         control.append(f"let vds_probe = abs({name}[vds])")
         control.append(f"let vdsat_probe = abs({name}[vdsat])")
-        control.append(f'echo "sat {path} vds = $&vds_probe vdsat = $&vdsat_probe"')
+        control.append(f"let id_probe = abs({name}[id])")
+        control.append(f'echo "sat {path} vds = $&vds_probe vdsat = $&vdsat_probe id = $&id_probe"')
     return netlist, control
+
+
+def read_probes(log):
+    """VDS - VDSsat and drain current of every probed copy, by device path."""
+    margins, currents = {}, {}
+    for line in log.splitlines():
+        if not line.startswith("sat "):
+            continue
+        match = PROBE.match(line.strip())
+        if not match:
+            raise MeasError(f"unreadable probe line: {line.strip()}")
+        path, vds, vdsat, current = match.groups()
+        try:
+            margins[path] = float(vds) - float(vdsat)
+            currents[path] = float(current)
+        except ValueError:
+            raise MeasError(f"unreadable probe of {path}: {vds} {vdsat} {current}") from None
+    return margins, currents
+
+
+def branch_currents(currents):
+    """Each branch's current on each side, and the tail current, in A."""
+    wanted = [pattern.format(side=side) for pattern in BRANCHES.values() for side in SIDES]
+    missing = [path for path in wanted + [TAIL_DEVICE] if path not in currents]
+    if missing:
+        raise MeasError(f"no current for {', '.join(missing)}")
+    tail = currents[TAIL_DEVICE]
+    if not tail > 0.0:
+        raise MeasError(f"tail current {tail} A")
+    branches = {(branch, side): currents[pattern.format(side=side)]
+                for branch, pattern in BRANCHES.items() for side in SIDES}
+    return branches, tail
+
+
+def fold_ratios(branches, tail):
+    """Each side's fixed sink over the tail current, and fixed plus CMFB sinks over it, the worse
+    side of each."""
+    fixed = min(branches["sink", side] / tail for side in SIDES)
+    total = min((branches["sink", side] + branches["cm", side]) / tail for side in SIDES)
+    return fixed, total
+
+
+def running_low(figures, vdd):
+    """The lowest vdd - x over the full-scale cycles, which must lie inside the supply."""
+    if "vdd_x_min_v" not in figures:
+        raise MeasError("ngspice printed no vdd_x_min_v")
+    try:
+        value = float(figures["vdd_x_min_v"])
+    except ValueError:
+        raise MeasError(f"vdd_x_min_v is not a number: {figures['vdd_x_min_v']}") from None
+    if not 0.0 < value < vdd:
+        raise MeasError(f"x outside the supply over the cycles: lowest vdd - x = {value}")
+    return value
 
 
 def run():
@@ -138,14 +203,7 @@ def run():
     params = [f".param vicm={vicm}"] if vicm else []
     text = "\n".join([deck[0], f".include {header}", f".include {simulated}", *body, *params, ".end"])
     log, figures = run_ngspice(folder, "window_run", text + "\n")
-    margins = {}
-    for match in map(PROBE.match, log.splitlines()):
-        if match:
-            path, vds, vdsat = match.groups()
-            try:
-                margins[path] = float(vds) - float(vdsat)
-            except ValueError:
-                raise MeasError(f"unreadable probe of {path}: {vds} {vdsat}") from None
+    margins, currents = read_probes(log)
     missing = [path for path, _, _, _ in devices if path not in margins]
     if missing:
         raise MeasError(f"no operating point for {', '.join(missing[:4])}")
@@ -166,6 +224,9 @@ def run():
     vdd_x = float(figures["vdd_x_v"])
     if not 0.0 < vdd_x < vdd:
         raise MeasError(f"x outside the supply: vdd - x = {vdd_x}")
+    vdd_x_min = running_low(figures, vdd)
+    branches, tail = branch_currents(currents)
+    fixed, total = fold_ratios(branches, tail)
     emit("sat_margin_v", saturated[worst])
     emit("pair_margin_v", min(margins[path] for path in PAIR) - SAFETY)
     emit("tail_margin_v", vdd_x - TAIL_COMPLIANCE)
@@ -173,6 +234,14 @@ def run():
     emit("m8_margin_v", margins["xtail.xm8"] - SAFETY)
     emit("top_margin_v", float(figures["top_min_v"]) - TOP_FLOOR)
     emit("vdd_x_v", vdd_x)
+    emit("vdd_x_min_v", vdd_x_min)
+
+    # folding currents at the held sample
+    for (branch, side), current in branches.items():
+        emit(f"i_{branch}_{side}_ua", 1e6 * current)
+    emit("i_tail_ua", 1e6 * tail)
+    emit("fold_fixed_ratio", fixed)
+    emit("fold_total_ratio", total)
 
 
 if __name__ == "__main__":

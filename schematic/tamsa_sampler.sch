@@ -13,12 +13,12 @@ C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=vcmi}
 C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=phi1}
 C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=phi1e}
 C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=phi2}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mn_phi1_a L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mn_phi1_a L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=phi1_n}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=phi1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {W=1.5: small pin load, delay matched} -60 50 0 0 0.2 0.2 {}
+T {W=0.5: phi1_n falls slowly at track start, so phi1_t and its loads overshoot vdd less} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=Mp_phi1_a L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l6 lab=phi1_n}
@@ -127,12 +127,12 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l74 lab=phi2_t}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l76 lab=vss}
 T {W=0.42: slow stage, small load on the true phase} -60 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 660 0 0 {name=Mp_phi2_c L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 660 0 0 {name=Mp_phi2_c L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 630 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 340 690 0 1 {name=l78 lab=phi2_nd}
 C {devices/lab_pin.sym} 300 660 0 0 {name=l79 lab=phi2_t}
 C {devices/lab_pin.sym} 340 660 0 1 {name=l80 lab=vdd}
-T {W=0.42: slow stage} 260 710 0 0 0.2 0.2 {}
+T {W=0.6: phi2_nd rises as fast as before against Mcap_phi2_nd, so the flip switch opens as early} 260 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=Mn_phi2_d L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l81 lab=phi2_td}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l82 lab=phi2_nd}
@@ -173,12 +173,12 @@ C {devices/lab_pin.sym} 660 910 0 1 {name=l104 lab=in_high}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l105 lab=in_gate}
 C {devices/lab_pin.sym} 660 880 0 1 {name=l106 lab=in_high}
 T {W=6: recharges Cb in the off phase, well on in_high} 580 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=Mlow_in L=0.15 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=Mlow_in L=0.15 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 850 0 1 {name=l107 lab=in_low}
 C {devices/lab_pin.sym} 940 880 0 0 {name=l108 lab=phi1_nl}
 C {devices/lab_pin.sym} 980 910 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 980 880 0 1 {name=l110 lab=vss}
-T {W=14: Cb bottom within 60 mV of vss while Cb charges the gate} 900 930 0 0 0.2 0.2 {}
+T {W=20: Cb bottom within 30 mV of vss while Cb charges the gate (48 mV at fs, 1.9 V, 85 C)} 900 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=Mdrop_in L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 850 0 1 {name=l111 lab=in_low}
 C {devices/lab_pin.sym} 1260 880 0 0 {name=l112 lab=phi1_n}
@@ -249,12 +249,12 @@ C {devices/lab_pin.sym} 980 1350 0 1 {name=l154 lab=flip_high}
 C {devices/lab_pin.sym} 940 1320 0 0 {name=l155 lab=flip_gate}
 C {devices/lab_pin.sym} 980 1320 0 1 {name=l156 lab=flip_high}
 T {W=4: recharges Cb in the off phase, well on flip_high} 900 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1320 0 0 {name=Mlow_flip L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1320 0 0 {name=Mlow_flip L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1290 0 1 {name=l157 lab=flip_low}
 C {devices/lab_pin.sym} 1260 1320 0 0 {name=l158 lab=phi2_nl}
 C {devices/lab_pin.sym} 1300 1350 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1300 1320 0 1 {name=l160 lab=vss}
-T {W=10: Cb bottom within 60 mV of vss while Cb charges the gate} 1220 1370 0 0 0.2 0.2 {}
+T {W=12: Cb bottom within 25 mV of vss while Cb charges the gate (39 mV at fs, 1.9 V, 85 C), no wider so that phi2_nl still opens the flip switch early} 1220 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1320 0 0 {name=Mdrop_flip L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1290 0 1 {name=l161 lab=flip_low}
 C {devices/lab_pin.sym} 1580 1320 0 0 {name=l162 lab=phi2_n}
@@ -403,3 +403,27 @@ C {devices/capa.sym} 0 2720 0 0 {name=Cw_phi2_nl m=1 value=3f footprint=1206 dev
 C {devices/lab_pin.sym} 0 2690 0 1 {name=l253 lab=phi2_nl}
 C {devices/lab_pin.sym} 0 2750 0 1 {name=l254 lab=vss}
 T {wire loads, estimated until the cell is drawn} 0 2000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 440 0 0 {name=Mcap_phi1_nd L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 410 0 1 {name=l300 lab=vss}
+C {devices/lab_pin.sym} 1900 440 0 0 {name=l301 lab=phi1_nd}
+C {devices/lab_pin.sym} 1940 470 0 1 {name=l302 lab=vss}
+C {devices/lab_pin.sym} 1940 440 0 1 {name=l303 lab=vss}
+T {W=0.5 L=1 gate capacitor: holds phi1_nd within 30 mV over vdd at ff_cold when phi1_t rises} 1860 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 660 0 0 {name=Mcap_phi2_nd L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 630 0 1 {name=l304 lab=vss}
+C {devices/lab_pin.sym} 1900 660 0 0 {name=l305 lab=phi2_nd}
+C {devices/lab_pin.sym} 1940 690 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 1940 660 0 1 {name=l307 lab=vss}
+T {W=0.5 L=0.5 gate capacitor: holds phi2_nd within 46 mV over vdd at ff_cold when phi2_t rises, small to keep the flip turn-off early} 1860 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1540 0 0 {name=Mcap_flip_ctl L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1510 0 1 {name=l308 lab=vss}
+C {devices/lab_pin.sym} 1900 1540 0 0 {name=l309 lab=flip_ctl}
+C {devices/lab_pin.sym} 1940 1570 0 1 {name=l310 lab=vss}
+C {devices/lab_pin.sym} 1940 1540 0 1 {name=l311 lab=vss}
+T {W=0.5 L=1 gate capacitor: holds flip_ctl within 27 mV over vdd at ff_cold when phi2_t rises} 1860 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1100 0 0 {name=Mcap_in_ctl L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1070 0 1 {name=l312 lab=vss}
+C {devices/lab_pin.sym} 1900 1100 0 0 {name=l313 lab=in_ctl}
+C {devices/lab_pin.sym} 1940 1130 0 1 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 1940 1100 0 1 {name=l315 lab=vss}
+T {W=0.5 L=0.5 gate capacitor: holds in_ctl within 25 mV over vdd at ff_cold when phi1_t rises} 1860 1150 0 0 0.2 0.2 {}
