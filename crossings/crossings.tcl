@@ -38,8 +38,9 @@ set benches {
 }
 
 # rows printed and not judged at a crossing: the tail's at vdd - x = 0.25 V, beside their
-# running-range rows, and stress at the five corners' 1.95 V, beside stress_crossing
-set information {tail_rout tail_flat tail_range tail_headroom stress}
+# running-range rows, stress at the five corners' 1.95 V beside stress_crossing, and the window rows'
+# 50 mV beside their crossing rows at 0 V
+set information {tail_rout tail_flat tail_range tail_headroom stress window_pair window_tail window_m9 window_m8 window_top}
 
 proc read_file {path} {
     set handle [open $path]
@@ -309,7 +310,9 @@ and tail_headroom. Those four rows, at vdd - x = 0.25 V, are printed beside them
 Where the running circuit stays above vdd - x = 0.6 V, tail_flat_running holds the 0.6 V reference\
 alone and reads 0, and tail_range_running covers the whole running range.\
 Device stress is held to 1.95 V at the five corners so that every crossing stays within 1.98 V, which\
-the row stress_crossing judges, and the 1.95 V row is printed as information."
+the row stress_crossing judges, and the 1.95 V row is printed as information. In the same way the\
+window rows keep 50 mV at the five corners and are printed as information here, beside the rows\
+named `_crossing` that judge each bound at 0 V."
 puts $out ""
 puts $out "| corner | process | vdd | temp | passives | lowest vdd - x, VICM 0.75 V | lowest vdd - x, VICM 1.05 V | tail judged from |"
 puts $out "|---|---|---|---|---|---|---|---|"
