@@ -24,7 +24,7 @@ MODEL_ROWS = {
     "function": ("model_function", "model_function, three common modes"),
     "function_tt": ("model_function", "model_function, three common modes"),
     "settle": ("model_settle", "model_settle"),
-    "cm_shift_nominal": ("model_cm", "model_cm, zero input"),
+    "cm_shift_nominal": ("model_cm", "model_cm, cmshift stimulus"),
     "noise": ("model_ktc", "model_ktc, sampled kT/C only"),
 }
 

@@ -168,7 +168,9 @@ sweep is now 10 mV coarse over the whole supply and 0.5 mV fine around the cross
 
 **Operating point by transient fallback.** The whole-circuit benches reached their first
 operating point only through ngspice's transient fallback. They now start from zero through a
-20 ns supply ramp (`uic`), and the loop benches run 30 cycles before their operating points.
+20 ns supply ramp (`uic`), and the loop benches run 30 cycles before their operating points (16
+since the bench time was cut: the common-mode refresh halves the output common mode's error every
+cycle and leaves it within 0.1 mV by the sixteenth hold at tt).
 
 ## Sampler bootstraps
 
@@ -196,6 +198,21 @@ went from 14 to 16 um a side.
 **Flip gate ahead of the output after the ramp.** With Mdrop_flip at 4 um, gate to bulk of
 Msw_flip reached 2.01 V at ff_cold and VICM 1.05 V while the outputs sat at 1.5 V. Mdrop_flip is
 2 um.
+
+**Phase nodes over the supply.** With device stress held to 1.95 V at the five corners, the
+stress bench found 1.960 to 1.961 V at ff_cold (Mlow_in VGD, Mtop_flip VGD, the phi1 buffer's c
+stage) and 1.983 V at fs, 1.9 V, 85 C. A lightly loaded node held at vdd by an on device is
+pushed over the supply when that device's gate switches: at ff_cold phi1_nd rose 59 mV over vdd,
+phi2_nd 57 mV, flip_ctl 43 mV and in_ctl 32 mV, while the boost capacitors' bottom plates dipped
+as they charged the gates (in_low -42 mV at ff_cold, -69 mV at fs, 1.9 V, 85 C). Small nfet gate
+capacitors (W = 0.5 um, L = 0.5 or 1 um) on those four nodes, Mlow_in at 20 um and Mlow_flip at
+12 um, a weaker first phi1 inverter and a wider Mp_phi2_c (so the flip switch still opens as
+early) brought the overshoots to 25 to 46 mV and the dips to -29 mV: stress 1.947 V at ff_cold,
+1.960 V at fs, 1.9 V, 85 C, 1.967 V at worst over the crossings (schematic, `signoff sim
+crossings/tamsa_crossings.toml stress --schematic`). Dead ends, each at ff_cold and VICM 1.05 V:
+wider holding devices (1.976 V, more channel charge), longer delay stages (2.075 V, phi1_td driven
+to -0.17 V), weaker second inverters (1.961 and 1.964 V), larger gate capacitors (1.946 V, but
+window_top fell by 34 mV), Mlow_flip at 14 um (8 mV less window_top).
 
 ## Layout
 
@@ -467,6 +484,42 @@ tail at 0.08 mV and 0.5 mV of window margin. There function rose from 0.37 to 1.
 startup, the loop benches, the extracted layout. Not adopted: the extracted core's window figures
 differ from the schematic's by several mV, more than the margin left, and the pair would need a
 drawn layout of four times the area.
+
+**Offset, the larger pair with the window's room (adopted).** With Cbot and the tail's new
+amplifier the window had room for the pair of four times the area (W = 440, L = 1.1 um), and VCMI
+went to 0.495 V for the pair's lower abs(VGS). On the schematic (`signoff sim signoff/tamsa.toml
+offset --schematic --samples 40 --corner tt`, with the window, sfdr and the other benches at the
+five corners on the same copies):
+
+| Cs | offset sigma | sfdr, ss_cold | noise, fs_hot | lowest window bound |
+|---|---|---|---|---|
+| 2.5 pF, the first pair (commit 13103f5) | 1.97 mV (extracted, CI of 1be76bc) | 90.8 dB | 193.7 uVrms | 0.075 V |
+| 4.05 pF (45 um) | 1.495 mV | 81.1 dB | | |
+| 5 pF (50 um) | 1.426 mV | 78.3 dB | | 0.075 V (saturation, ff_cold) |
+| 7.2 pF (60 um) | 1.337 mV | 73.1 dB | 176.2 uVrms | 0.075 V (saturation, ff_cold) |
+
+The input switch's Ron against Cs sets the distortion, so SFDR falls with Cs; Cs is 5 pF. The
+pair's part of the offset is now about 0.7 mV, and the rest comes from the folding sinks and the
+CMFB sinks, which the noise budget also weighs.
+
+**Noise, three more attempts on the doubled tail.** On a schematic copy of commit f7bcaa7 the
+tail went to about 228 uA (M1 W = 256, M2 W = 512, M3 W = 96, M4 W = 24 um), the pair to W = 640,
+L = 0.75 um, Msink to W = 133.2 um at L = 2 um (127 uA, 1.12 times half the tail, so the folding
+rule holds), Mcm to W = 72 um on a higher vbcm (119 uA, Msink and Mcm 1.08 times the tail at
+fs_hot), the NMOS cascodes to W = 72 um, the PMOS cascodes and loads to the new current, and Cs to
+7.2 pF. Per unit of gm the NMOS sinks give 2.5 to 2.8 times the noise of the lvt pair, so the
+noise factor stays near 9 at any tail current and only the load capacitance lowers the figure:
+
+| load from each output to vss | noise, fs_hot | what broke |
+|---|---|---|
+| none, bias M6 at W = 1 um | 194.6 uVrms | saturation 0.060 V at bias M8 (ss_cold) |
+| 40 um by 40 um MIM (about 3.2 pF) | 119.4 uVrms | settle 0.0948 % at ss_hot, VICM 0.75 V |
+| 34 um by 34 um (about 2.3 pF) | 130.8 uVrms | settle 0.0788 % at ss_hot |
+| 30 um by 30 um (about 1.8 pF), VCMI 0.56 V | 139.4 uVrms at fs_hot, 108.1 to 137.2 elsewhere | function 9.7 to 367 mV: vbn's gate area (1.9 times) charged from the 20 uA reference settles 200 ns later at ss_cold, so the first held samples are out of range; saturation 0.043 V at bias M18; settle at ss_cold, VICM 1.05 V ended 13 mV off |
+
+Power was 1.309 mW at tt in the last. Not adopted: the bias's start-up with that vbn load needs a
+start-up path of its own, and settling at the larger load needs more slew current. The adopted
+circuit gives 176 to 194 uVrms at fs_hot (Cbot and the larger Cs lowered it from 238 uVrms).
 
 ## Model bench
 
