@@ -37,9 +37,11 @@ $(VENV)/ready:
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q meas/tests
 
-# each block's shortest bench at the crossings that no CI corner covers, into doc/crossings.md
+# each block's shortest bench, window and stress at the crossings that no CI corner covers, into
+# doc/crossings.md (CROSSINGS_ARGS='--schematic -j 2' simulates the drawn blocks from their schematics)
+CROSSINGS_ARGS ?= -j 2
 crossings: netlist $(VENV)/ready
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" tclsh crossings/crossings.tcl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" tclsh crossings/crossings.tcl $(CROSSINGS_ARGS)
 
 signoff: netlist
 	signoff run $(CONFIG)
@@ -47,16 +49,16 @@ signoff: netlist
 clean:
 	rm -rf build
 
-# drawn OTA from its Magic script; magic exits 0 on a script error, so the GDS must appear
+# drawn OTA from its Magic script; magic exits 0 on a script error, so the GDS and LEF must appear
 .PHONY: layout layout-png
 layout: build/layout/tamsa_ota.gds
 
 build/layout/tamsa_ota.gds: layout/tamsa_ota.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/layout/tamsa_ota.lef
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 	  layout/tamsa_ota.tcl < /dev/null > build/layout/tamsa_ota.log 2>&1
-	@test -s $@ || { cat build/layout/tamsa_ota.log; exit 1; }
+	@test -s $@ -a -s build/layout/tamsa_ota.lef || { cat build/layout/tamsa_ota.log; exit 1; }
 
 layout-png: doc/tamsa_ota_layout.png
 
@@ -68,15 +70,22 @@ layout: build/layout/tamsa_lvtail.gds
 
 build/layout/tamsa_lvtail.gds: layout/tamsa_lvtail.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/layout/tamsa_lvtail.lef
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 	  layout/tamsa_lvtail.tcl < /dev/null > build/layout/tamsa_lvtail.log 2>&1
-	@test -s $@ || { cat build/layout/tamsa_lvtail.log; exit 1; }
+	@test -s $@ -a -s build/layout/tamsa_lvtail.lef || { cat build/layout/tamsa_lvtail.log; exit 1; }
 
 layout-png: doc/tamsa_lvtail_layout.png
 
 doc/tamsa_lvtail_layout.png: build/layout/tamsa_lvtail.gds layout/png.py
 	$$PYTHON_EXE layout/png.py $< $@ 400
+
+# each layout script on a copy, then each planted case in tests/cases, which must stop it
+.PHONY: layout-test
+test: layout-test
+
+layout-test:
+	tclsh layout/test.tcl
 
 # datasheet plots at tt, each from its own signoff sim run under build/plots; PLOTS picks a subset
 PLOTS ?= settling spectrum tail loops offset

@@ -3,8 +3,8 @@
 # sizes as in schematic/tamsa_ota.sch: name model W L nf, and fingers per unit in the
 # pair's and the sinks' arrays
 set sizes {
-    Min_p    pfet_01v8_lvt  160  0.75  16   2
-    Min_n    pfet_01v8_lvt  160  0.75  16   2
+    Min_p    pfet_01v8_lvt  440  1.1   40   2
+    Min_n    pfet_01v8_lvt  440  1.1   40   2
     Msink_p  nfet_01v8       74  2     10   1
     Msink_n  nfet_01v8       74  2     10   1
     Mcm_p    nfet_01v8       74  2     10   1
@@ -17,6 +17,9 @@ set sizes {
     Mload_n  pfet_01v8       48  1      6   6
 }
 set output build/layout/tamsa_ota.gds
+
+# widest pair row, in units of both sides
+set pair_row_units 10
 
 foreach {name model w l nf unit} $sizes {
     dict set size $name [dict create model $model w $w l $l nf $nf unit $unit]
@@ -288,6 +291,45 @@ proc label_port {name layer x1 y1 x2 y2} {
     lappend ::labelled $name
 }
 
+# Matched devices, each given as name, gate net and drain net: the finger count of the size
+# table and the same finger centroid in x and y, to 1 nm
+proc check_centroid {rows a b} {
+    foreach device [list $a $b] {
+        set name [lindex $device 0]
+        set count($name) 0
+        set sum_x($name) 0.0
+        set sum_y($name) 0.0
+    }
+    foreach row $rows {
+        set columns [dict get $row columns]
+        set j 0
+        foreach gate [dict get $row gates] {
+            foreach device [list $a $b] {
+                lassign $device name net drain
+                if {$gate eq $net && $drain in [lrange $columns $j $j+1]} {
+                    incr count($name)
+                    set sum_x($name) [expr {$sum_x($name) + [finger_x $row $j]}]
+                    set sum_y($name) [expr {$sum_y($name) + [dict get $row y]}]
+                }
+            }
+            incr j
+        }
+    }
+    set a [lindex $a 0]
+    set b [lindex $b 0]
+    foreach name [list $a $b] {
+        if {$count($name) != [size $name nf]} {
+            error "centroid: $count($name) fingers of $name drawn, [size $name nf] in the size table"
+        }
+    }
+    set dx [expr {$sum_x($a) / $count($a) - $sum_x($b) / $count($b)}]
+    set dy [expr {$sum_y($a) / $count($a) - $sum_y($b) / $count($b)}]
+    if {abs($dx) > 0.001 || abs($dy) > 0.001} {
+        error [format "centroid: fingers of %s and %s are %.3f um apart in x and %.3f um in y" $a $b $dx $dy]
+    }
+    puts "centroid: $a and $b, $count($a) and $count($b) fingers, centred"
+}
+
 # common-centroid order of units: ABBA along a row, rows in ABBA too
 proc unit_b {index} {
     return [expr {(($index + 1) / 2) % 2}]
@@ -309,12 +351,15 @@ foreach name {Min_p Min_n Msink_n Mcm_p Mcm_n Mcasn_n Mcasp_n Mload_n} twin {Min
 # input pair rows: units of the pair's fingers, a dummy finger at each end
 set pair_unit [size Min_p unit]
 set pair_units [expr {[size Min_p nf] / $pair_unit}]
-set pair_rows 2
 if {$pair_unit % 2 || [size Min_p nf] % $pair_unit} {
     error "pair: $pair_unit fingers a unit do not divide [size Min_p nf] or leave a drain outside"
 }
-if {$pair_units % 2} {
-    puts "warning: pair: $pair_units units a side leave the rows' centroids apart"
+set pair_rows 2
+while {2 * $pair_units / $pair_rows > $pair_row_units && 2 * $pair_units % (2 * $pair_rows) == 0} {
+    incr pair_rows 2
+}
+if {2 * $pair_units % $pair_rows} {
+    error "pair: $pair_units units a side do not fill $pair_rows rows"
 }
 set pair_w [expr {double([size Min_p w]) / [size Min_p nf]}]
 set per_row [expr {2 * $pair_units / $pair_rows}]
@@ -340,7 +385,9 @@ for {set r 0} {$r < $pair_rows} {incr r} {
     lappend pair [row_make pair$r [size Min_p model] $pair_w [size Min_p l] $gates $columns]
 }
 
-# folding sinks: a unit holds fingers of Msink and Mcm of one side about their drain
+# Folding sinks: a unit holds fingers of Msink and Mcm of one side about their drain. Each odd
+# row is its even neighbour mirrored with the sides swapped, so that the vbn and cmfb wiring
+# couples alike into fold_p and fold_n.
 set sink_unit [size Msink_p unit]
 if {[size Msink_p nf] % $sink_unit || [size Msink_p nf] != [size Mcm_p nf]} {
     error "sinks: Msink and Mcm must have equal finger counts"
@@ -357,8 +404,14 @@ for {set r 0} {$r < $sink_rows} {incr r} {
     set gates vss
     set columns {vss vss}
     for {set u 0} {$u < $per_row} {incr u} {
-        set drain [expr {[unit_b $u] ^ [unit_b $r] ? "fold_n" : "fold_p"}]
-        set order [expr {$u % 2 ? {cmfb vbn} : {vbn cmfb}}]
+        if {$r % 2} {
+            set mirror [expr {$per_row - 1 - $u}]
+            set drain [expr {[unit_b $mirror] ^ [unit_b [expr {$r - 1}]] ? "fold_p" : "fold_n"}]
+            set order [expr {$mirror % 2 ? {vbn cmfb} : {cmfb vbn}}]
+        } else {
+            set drain [expr {[unit_b $u] ^ [unit_b $r] ? "fold_n" : "fold_p"}]
+            set order [expr {$u % 2 ? {cmfb vbn} : {vbn cmfb}}]
+        }
         foreach net $order {
             for {set f 0} {$f < $sink_unit} {incr f} {
                 lappend gates $net
@@ -403,19 +456,27 @@ set inner [expr {$inner + $clearance}]
 set outer_x [expr {$inner + $tap_width + 0.18}]
 set lane_fold [expr {$outer_x + 0.8}]
 set lane_signal [expr {$lane_fold + $lane_pitch}]
-set edge_x [expr {$lane_signal + 0.8}]
+set lane_bias [expr {$lane_signal + $lane_pitch}]
+set edge_x [expr {$lane_bias + 0.8}]
 
-# pair block: two rows facing each other across their column channels
+# pair block: rows in pairs facing each other across their column channels
 set y [expr {0.8 + 0.18 + $tap_width}]
 set pair_bottom $y
 set r0 [lindex $pair 0]
 set y [expr {$y + $margin + [row_gate_edge $r0 2]}]
 set rows {}
+
+# n-tap bars between row pairs, since four rows leave their middle over 15 um from a tap (LU.3)
+set bars {}
 set r 0
 foreach row $pair {
     set dir [expr {$r % 2 ? 1 : -1}]
+    if {$r > 0 && $r % 2 == 0} {
+        lappend bars [expr {$y + $margin}]
+        set y [expr {$y + 2 * $margin + $tap_width}]
+    }
     if {$r > 0} {
-        set y [expr {$y + [row_column_edge $row 3]}]
+        set y [expr {$y + ($r % 2 ? [row_column_edge $row 3] : [row_gate_edge $row 2])}]
     }
     set row [row_place $row 0 $y $dir]
     lappend rows $row
@@ -423,8 +484,9 @@ foreach row $pair {
     incr r
 }
 set pair $rows
+check_centroid $pair {Min_p inp fold_p} {Min_n inn fold_n}
 set pair_top [expr {$y + $margin}]
-set pair_outer [ring n [expr {-$inner}] $pair_bottom $inner $pair_top]
+set pair_outer [ring n [expr {-$inner}] $pair_bottom $inner $pair_top $bars]
 
 set r 0
 set inp_ys {}
@@ -485,6 +547,8 @@ foreach row $sinks {
     incr r
 }
 set sinks $rows
+check_centroid $sinks {Msink_p vbn fold_p} {Msink_n vbn fold_n}
+check_centroid $sinks {Mcm_p cmfb fold_p} {Mcm_n cmfb fold_n}
 lappend bars [expr {$y + $margin}]
 set y [expr {$y + 2 * $margin + $tap_width + [row_gate_edge $casn_p 1]}]
 set casn_p [row_place $casn_p [expr {-$casn_x}] $y -1]
@@ -501,8 +565,8 @@ foreach row $sinks {
     set flip [expr {$r % 2}]
     set yb [row_gate_track $row $groups vbn $flip]
     set yc [row_gate_track $row $groups cmfb [expr {1 - $flip}]]
-    track $yb [expr {-$lane_signal}] [row_right $row]
-    track $yc [row_left $row] $lane_signal
+    track $yb [expr {-$lane_signal}] $lane_signal
+    track $yc [expr {-$lane_bias}] $lane_bias
     lappend vbn_ys $yb
     lappend cmfb_ys $yc
     set yv [row_column_track $row vss 0]
@@ -517,16 +581,20 @@ foreach row $sinks {
     lappend foldn_ys $yn
     incr r
 }
-foreach yb $vbn_ys yc $cmfb_ys {
-    via2 [expr {-$lane_signal}] $yb
-    via2 $lane_signal $yc
+
+# vbn and cmfb lanes on both sides, so that fold_p and fold_n see each of them alike
+foreach side {-1 1} {
+    foreach yb $vbn_ys yc $cmfb_ys {
+        via2 [expr {$side * $lane_signal}] $yb
+        via2 [expr {$side * $lane_bias}] $yc
+    }
+    lane [expr {$side * $lane_signal}] [tcl::mathfunc::min {*}$vbn_ys] [tcl::mathfunc::max {*}$vbn_ys]
+    lane [expr {$side * $lane_bias}] [tcl::mathfunc::min {*}$cmfb_ys] [tcl::mathfunc::max {*}$cmfb_ys]
 }
-lane [expr {-$lane_signal}] [tcl::mathfunc::min {*}$vbn_ys] [tcl::mathfunc::max {*}$vbn_ys]
-lane $lane_signal [tcl::mathfunc::min {*}$cmfb_ys] [tcl::mathfunc::max {*}$cmfb_ys]
 set yb [tcl::mathfunc::min {*}$vbn_ys]
 label_port vbn m3 [expr {-$lane_signal - 0.2}] [expr {$yb - 0.3}] [expr {-$lane_signal + 0.2}] $yb
 set yc [tcl::mathfunc::min {*}$cmfb_ys]
-label_port cmfb m3 [expr {$lane_signal - 0.2}] [expr {$yc - 0.3}] [expr {$lane_signal + 0.2}] $yc
+label_port cmfb m3 [expr {$lane_bias - 0.2}] [expr {$yc - 0.3}] [expr {$lane_bias + 0.2}] $yc
 label_port vss m1 -1 [expr {$nmos_bottom - $tap_width + 0.06}] 1 [expr {$nmos_bottom - 0.06}]
 
 foreach row [list $casn_p $casn_n] side {-1 1} {
@@ -624,4 +692,5 @@ select top cell
 puts "tamsa_ota bbox (um): [lmap v [box values] {format %.3f [um $v]}]"
 file mkdir [file dirname $output]
 gds write $output
+lef write [file rootname $output].lef
 quit -noprompt

@@ -124,12 +124,50 @@ One simulated clock cycle of the whole circuit takes about 0.68 s of CPU at tt: 
 ## Layout
 
 `layout/tamsa_ota.tcl` and `layout/tamsa_lvtail.tcl` place the kit's device generators in Magic
-and paint their wiring. The OTA's input pair is a two-dimensional common centroid of equal fingers
-with dummies in its own n-well on the tail node; the tail's M1 and M2 are unit fingers in a 1:2
-common centroid with dummies, and its error amplifier's pair and mirror are interdigitated. In the
-CI run both cells pass the kit's DRC (KLayout and Magic) and LVS through signoff; their areas there
-are 4515.5 um2 (tamsa_ota) and 3741.2 um2 (tamsa_lvtail). The pictures are drawn from the built GDS
-by `layout/png.py` (`make layout-png`):
+and paint their wiring. Each writes its GDS and a LEF abstract into `build/layout/`.
+
+The OTA's input pair is a two-dimensional common centroid of equal fingers with dummies in its own
+n-well on the tail node. Its rows follow the pair's W, L and finger count in the script's size
+table, with at most 20 fingers to a row, so the 40 fingers of 11 um by 1.1 um of each side are
+drawn as four rows between dummy fingers. Units of two fingers are ordered ABBA along each row and
+the rows are ordered ABBA too. An n-tap bar crosses the well between the second and third rows,
+because the middle of the array was otherwise more than 15 um from a tap (LU.3). In the sink
+array each odd row is its even neighbour mirrored with the two sides swapped, and the vbn and cmfb
+lanes run on both sides of it, so that fold_p and fold_n see the same coupling from each lane.
+
+The tail script places its four blocks by hand (sink, the error amplifier's pair, the reference,
+the amplifier's mirror) with Rc and Cc above them, and wires every net on its own buses and metal3
+trunks. M1 and M2 are unit fingers in a 1:2 common centroid with dummies over two rows, and the
+error amplifier's pair and mirror are interdigitated. Cc's top plate is contacted along its left
+edge by a metal4 strip over 5 % of the plate's width, because Magic counts metal4 over the plate
+as a capacitor between comp and y that the plate shields in silicon.
+
+Both scripts check their matched devices once they are placed: Min_p against Min_n, Msink_p
+against Msink_n and Mcm_p against Mcm_n in the OTA, and M1 against M2, M5 against M6 and M7 against
+M8 in the tail. A script stops with an error, so that Magic writes no GDS and `make layout` fails,
+when a device's finger count differs from its size table or when the finger centroids of the two
+devices are more than 1 nm apart in x or y. LVS can't see this, because it compares sizes and nets
+only. `make test` runs `layout/test.tcl`, which runs each script on a copy and then applies each
+planted case in `tests/cases/layout_*.patch` to a copy of its script, and passes only where Magic
+stops with the centroid error. The cases draw one row of the OTA's pair as AAAAAAAAAABBBBBBBBBB
+and one row of the tail's reference with its M1 units left of its M2 units.
+
+| figure | tamsa_ota | tamsa_lvtail |
+|---|---|---|
+| area | 6360.4 um2 | 6689.0 um2 |
+| vbn to fold_p, fold_n | 9.07, 9.07 fF | - |
+| cmfb to fold_p, fold_n | 5.76, 5.76 fF | - |
+| comp to y, beside Cc | - | 3.29 fF |
+
+The figures come from the extracted layouts of the work tree of cbbd91f with changes to the two
+layout scripts and their signoff configurations. The areas are the lvs figures of `signoff run
+signoff/tamsa_ota.toml` and `signoff run signoff/tamsa_lvtail.toml`, in which both cells pass the
+kit's DRC (KLayout and Magic), LVS and the LEF check. The capacitances are the wiring capacitors
+between those nets in the netlists that `signoff extract signoff/tamsa_ota.toml tamsa_ota` and
+`signoff extract signoff/tamsa_lvtail.toml tamsa_lvtail` write. The drawing of cbbd91f (the pair
+still at W = 160 um, L = 0.75 um, one lane for each of vbn and cmfb, metal4 over the whole of Cc's
+top plate) gave 9.27 and 5.45 fF from vbn, 5.45 and 9.27 fF from cmfb, and 31.6 fF from comp to y.
+The pictures are drawn from the built GDS by `layout/png.py` (`make layout-png`):
 
 ![tamsa_ota layout](doc/tamsa_ota_layout.png)
 ![tamsa_lvtail layout](doc/tamsa_lvtail_layout.png)
@@ -160,7 +198,7 @@ signed off; SIGNOFF OPEN means that every failing item is on the pending list
 | command | what it does |
 |---|---|
 | `make sim` | netlists the schematics, builds the layout and runs the function bench at tt (the main job), and draws `doc/held.png` |
-| `make test` | the model's self-checking testbench, on the model and on four planted model bugs, and the tests of the measurement code |
+| `make test` | the model's self-checking testbench, on the model and on six planted model bugs, the layout scripts with their planted off-centre rows, and the tests of the measurement code |
 | `make netlist` | xschem to SPICE in `build/netlist/` |
 | `make layout` | the drawn OTA and tail source from their Magic scripts into `build/layout/` |
 | `make layout-png` | the layout pictures in `doc/` from the built GDS |
@@ -204,15 +242,15 @@ measurement code is in `meas/`.
 | settle | err_pct | steps of -0.5 to +0.5 V and back, error 40 ns after hold start against the output's own step; fails unless each 400 ns hold ends within 5 mV of the sampled input |
 | offset | vos_mv | held output at zero input over the gain measured at +-0.25 V, one mismatch sample a run |
 | cmshift | dvod_mv | -0.4, 0 and +0.4 V at VICM 0.75, 0.90 and 1.05 V, worst change from 0.90 V |
-| tail | rout_ratio, idev_pct, idev_range_pct | tamsa_lvtail with tamsa_bias against one transistor of M2's size and current |
+| tail | rout_ratio, idev_pct, idev_range_pct | tamsa_lvtail with tamsa_bias against one transistor of M2's size and current; with `vdx_low` set (make crossings) the same figures over vdd - x from that point up, beside the 0.25 V ones |
 | dmloop, cmloop, tailloop | pm_deg | double injection (voltage and current) in the hold configuration, cmloop and tailloop also in track |
 | startup | boot_cycles, cycles | 1 us supply ramp; clocks still and boost capacitors discharged until it ends, or clocks running through it; the worse case |
 | sfdr | sfdr_db | 31/64 fs full-scale tone, 20 cycles discarded, 64 held samples, unwindowed FFT |
 | power | p_mw | average supply power over ten cycles, bench clocks from their own sources |
 | noise | vn_uvrms | estimate from .noise of the track (sampled charge) and hold (OTA) configurations |
-| window | margins in V | hold operating point at the held sample, zero input, after full-scale cycles: every bound of the common-mode window and VDS - VDSsat of every OTA, tail and bias device, through copies of each device driven at its terminals |
+| window | margins in V, branch currents | hold operating point at the held sample, zero input, after full-scale cycles: every bound of the common-mode window and VDS - VDSsat of every OTA, tail and bias device, through copies of each device driven at its terminals; each OTA branch's current and the folding-current ratios (Msink against half the tail, Msink and Mcm against the tail); the lowest vdd - x over the full-scale cycles |
 | stress | vmax_v, vjunction_v | 1 us supply ramp, then full-scale cycles: abs(VGS), abs(VGD), abs(VDS) of every MOS and gate to bulk while not inverted; junction reverse bias |
-| model | err_mv and the model's parameters | Cs by .ac of the sampler's capacitor, A and beta from ota_ac, slew rate and time constant from settle's long holds, offset and common-mode gain from cmshift's zero-input samples; then the function bench's levels at VICM 0.75, 0.9 and 1.05 V on the transistors and on the model (Icarus), largest difference of the held samples |
+| model | err_mv, match_mv and the model's parameters | Cs by .ac of the sampler's capacitor, A and beta from ota_ac, slew rate and two time constants from settle's long holds, offset and the common-mode gain at each input level from cmshift; then the model (Icarus) on the stimulus of each transistor run (function at VICM 0.75, 0.9 and 1.05 V, settle, cmshift, and cmshift and function on mismatch sample 14), largest difference of the held samples |
 | ota_ac | pm_deg, gain_db | the hold loop as in dmloop, with the OTA's open-loop gain at 1 Hz and the feedback factor at 1 MHz; in signoff/tamsa_ota.toml with the OTA drawn and the other blocks from their netlists |
 
 Every whole-circuit bench starts from zero through a 20 ns supply ramp. A held sample is the
