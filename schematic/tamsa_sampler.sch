@@ -255,12 +255,12 @@ C {devices/lab_pin.sym} 1260 1320 0 0 {name=l158 lab=phi2_nl}
 C {devices/lab_pin.sym} 1300 1350 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1300 1320 0 1 {name=l160 lab=vss}
 T {W=12: Cb bottom within 25 mV of vss while Cb charges the gate (39 mV at fs, 1.9 V, 85 C), no wider so that phi2_nl still opens the flip switch early} 1220 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1320 0 0 {name=Mdrop_flip L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1320 0 0 {name=Mdrop_flip L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1290 0 1 {name=l161 lab=flip_low}
 C {devices/lab_pin.sym} 1580 1320 0 0 {name=l162 lab=phi2_n}
 C {devices/lab_pin.sym} 1620 1350 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 1620 1320 0 1 {name=l164 lab=vss}
-T {W=2: Cb bottom down from turn-off, so the gate falls with it} 1540 1370 0 0 0.2 0.2 {}
+T {W=3: Cb bottom down from turn-off, so the gate falls with it before Mwait_flip opens; at W=2 Mstk_flip saw 1.967 V at ss_cold, VICM 1.05 V, extracted} 1540 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=Mtrk_flip L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1510 0 1 {name=l165 lab=flip_low}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l166 lab=flip_gate}
@@ -303,12 +303,12 @@ C {devices/lab_pin.sym} -20 1760 0 0 {name=l190 lab=phi2_n}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l191 lab=flip_foot}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l192 lab=vss}
 T {W=1: cuts the discharge first at turn-on, small to couple little of phi2_n into flip_gate} -60 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1760 0 0 {name=Mwait_flip L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1760 0 0 {name=Mwait_flip L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1730 0 1 {name=l193 lab=flip_foot}
 C {devices/lab_pin.sym} 300 1760 0 0 {name=l194 lab=phi2_nl}
 C {devices/lab_pin.sym} 340 1790 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 340 1760 0 1 {name=l196 lab=vss}
-T {W=2: discharges the gate once Cb bottom is down} 260 1810 0 0 0.2 0.2 {}
+T {W=1: discharges the gate once Cb bottom is down, slowly enough that Mstk_flip keeps under 1.95 V} 260 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1760 0 0 {name=Mcm L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1730 0 1 {name=l197 lab=top}
 C {devices/lab_pin.sym} 620 1760 0 0 {name=l198 lab=phi1e_t}
