@@ -35,15 +35,15 @@ Two runs give the figures below, each row's worst over its corners (tt 1.8 V 27 
 the row runs there, over VICM 0.75 and 1.05 V. Offset and common-mode shift are over 40
 fixed-seed mismatch samples at tt (common-mode shift at ss_cold too).
 
-- schematic, on the circuit of commit 1be76bc: `signoff sim signoff/tamsa.toml function settle
+- schematic, on the circuit of commit c0c6dac: `signoff sim signoff/tamsa.toml function settle
   offset cmshift dmloop cmloop tailloop startup sfdr power noise tail sampler_ron cmfb_ron ota_ac
   window stress --schematic`, with `signoff sim signoff/tamsa_lvtail.toml tail --schematic` and
   `signoff sim signoff/tamsa_ota.toml ota_ac --schematic`: every block from its xschem netlist
-  with estimated wire loads.
+  with estimated wire loads. The circuit of the CI run differs from it in two devices of the flip
+  bootstrap (Mdrop_flip at 3 um, Mwait_flip at 1 um), which move the stress row.
 - extracted core: the CI run (`.ci/run`, `signoff run` of each configuration in `signoff/`) of
-  commit 1be76bc: tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance only), the
-  sampler, CMFB and bias from their schematics with estimated wire loads. All three
-  configurations end SIGNOFF PASS there.
+  commit CICOMMIT: tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance only), the
+  sampler, CMFB and bias from their schematics with estimated wire loads. CIVERDICT
 
 The model column comes from the model bench of the same CI run, at tt: the model's parameters are
 taken from short runs of the extracted core there, and the real-number model then runs in Icarus.
@@ -117,9 +117,8 @@ The project's own rows:
 | stress_junction | at most 5.5 V | 2.936, ss_cold vicm=1.05 | 2.992, ff_cold vicm=1.05 | - |
 <!-- results: end -->
 
-One simulated clock cycle of the whole circuit takes about 0.68 s of CPU at tt: the sfdr bench
-(84 cycles, one ngspice thread) took 57 s of user time in `signoff sim signoff/tamsa.toml sfdr
---corner tt`.
+The schematic run above took 20 min 6 s of wall time and 98 min of CPU on 5 cores for
+signoff/tamsa.toml (every bench, 40 mismatch samples).
 
 ## Layout
 
@@ -184,7 +183,7 @@ datasheet (`doc/datasheet.md`) gives every row of the specification as min, typ 
 five corners, with its plots, the long records and the comparison with a plain tail, where the
 low-voltage tail holds M2's current within 1.5 % over the common-mode span against 11 to 16 % and
 cuts the worst sample's common-mode shift by 5.0 to 8.6 times (`make compare`, tail from its
-schematic).
+schematic, on the circuit of 1be76bc; not yet rerun on the present circuit).
 
 ## Use
 

@@ -233,6 +233,20 @@ them.
 the well edge (nwell.2a), and Cc sat over a trunk channel (capm.8, capm.11). Both are placed from
 the right edges now.
 
+**Pair rows out of a tap's reach.** With the input pair at W = 440 um drawn as four rows of
+twenty 11 um fingers, the middle of the array lay more than 15 um from an n-tap (LU.3, six errors
+near y = 38.6 um). An n-tap bar now crosses the pair's well between the second and third rows.
+
+**Lanes split but still unequal.** With the vbn and cmfb lanes drawn on both sides of the sink
+array, the coupling into fold_p and fold_n still differed by 2 to 3 % (vbn 9.164 against 8.981 fF),
+because the sink rows' unit order was not mirror-symmetric. Each odd row is now its even neighbour
+mirrored with the two sides swapped: 9.072 against 9.073 fF from vbn and 5.759 against 5.758 fF
+from cmfb (`signoff extract signoff/tamsa_ota.toml tamsa_ota`).
+
+**A procedure that hid Magic's own.** The rewritten tail script stopped at once with "key internal
+not known", because a procedure named `units` replaced Magic's command of that name. It is
+`unit_list` now.
+
 ## Extracted core
 
 **Tail loop margin in track at ff_cold.** With the drawn tail (about 65 fF of wiring on z against
@@ -424,6 +438,14 @@ abs(VGS) of about 0.77 V there.
 Not mended. The crossing needs the pair's abs(VGS) at sf_cold to fall, or the top plates' drop
 after hold to shrink, and a reference that follows the pair at the pin's impedance, which is a
 buffered block of its own and a change of the plan's fixed VCMI pin.
+
+**The tail over its running range.** At the crossings the tail is now judged from the lowest
+vdd - x that the running circuit reaches there (the window bench's vdd_x_min_v over its full-scale
+cycles, passed to the tail bench), with the 0.25 V figures printed beside it. With the room of
+Cbot, the tail amplifier at four times its width and VCMI at 0.47 V, sf_cold_1v7 has vdd - x of
+0.364 V at its lowest, and the tail gives 70.9 x and 0.068 V of headroom from there (1.36 x and
+-0.020 V at 0.25 V), on a schematic copy of 3483ea3 with the stress repair (make crossings with
+`--schematic`); every judged row met at every crossing there.
 
 ## Stretch rows
 
