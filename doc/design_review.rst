@@ -257,10 +257,10 @@ schematic run, at every corner.
 Review of the drawn core
 ------------------------
 
-Cases found when the drawn cells replaced their schematics. Figures from one-corner runs of
+Cases found when the drawn cells replaced their schematics (K1 to K6). Figures from one-corner runs of
 ``signoff sim signoff/tamsa.toml tailloop`` on the extracted cells unless the CI run is named. A
-"CI run" without a commit in D1, D2 and D4 is that of 2a2b510, on the circuit before D3 was mended
-(commit 1be76bc scaled the tail's amplifier); D3 and D6 name their runs.
+"CI run" without a commit in K1, K2 and K4 is that of 2a2b510, on the circuit before K3 was mended
+(commit 1be76bc scaled the tail's amplifier); K3 and K6 name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -271,25 +271,25 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
      - severity
      - fix, or reason for none
      - run and result
-   * - D1
+   * - K1
      - With the drawn tail (about 65 fF of wiring on z against a 10 fF estimate) the tail loop had
        41.4 deg in track at ff_cold, crossover 46 MHz.
      - serious
      - Cc from 0.5 to 0.7 pF.
      - tailloop: 59.3 deg at ff_cold (VICM 0.75 V), 58.5 deg at ff_cold (1.05 V), 61.7 deg at
        fs_hot (1.05 V); CI run, pm_tail: 54.9 deg at worst (ff_cold, both ends; limit 45), 57.3 deg at fs_hot (1.05 V).
-   * - D2
+   * - K2
      - The loop benches' .op could settle on a solution with the bias's diode off and iref's node
        at 130.8 V, which looked like a second stable state of the tail.
      - serious
      - The loop benches set the bias nodes (iref, vbp, vbpc, vbnc, vbn, vbcm) from the transient
-       before .op, as they set the held nodes. D4 later found that ngspice's transient fallback
+       before .op, as they set the held nodes. K4 later found that ngspice's transient fallback
        started from a supply at 0 V, which may have given this solution too; the bias nodes stay
        set, since without them noise at ss_cold needs the fallback.
      - tailloop at ff_cold with Cc 0.7 pF: x 1.146 V in the hold .op against 1.144 V in the
        transient; CI run, op rows at every other corner: 1.0 to 4.8 mV at tt, ss_cold and
        ff_cold (both ends) and at ss_hot and fs_hot (0.75 V); 10.0 mV at ss_hot, 1.05 V.
-   * - D3
+   * - K3
      - x and the output common mode still settle 40 ns into hold at fs_hot and ss_hot and VICM
        1.05 V, where x steps by 0.25 V and the weakly inverted error amplifier slews y through
        it.
@@ -306,7 +306,7 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        tail_rout 82.2 x or more. CI run of 1be76bc: the same op figures (1.26 mV at worst), and
        with the tail quiet through the hold cm_shift 0.100 mV at worst (0.459 before), settle
        0.0021 % (0.0093), SFDR 88.3 dB (86.2); SIGNOFF PASS on all three configurations.
-   * - D4
+   * - K4
      - ota_ac of signoff/tamsa_ota.toml at ss_cold fell back to ngspice's transient operating
        point and stopped on the bias's off state (iref at 217 V, x at 0.12 V, gain 14 dB, no
        crossover); on the schematic so did ota_ac at ss_cold and dmloop at ss_cold, VICM 0.75 V
@@ -318,7 +318,7 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        starts at 0 V.
      - ``signoff sim signoff/tamsa.toml ota_ac dmloop --schematic --corner ss_cold --at
        vicm=0.75``: 68.5 dB, 78.8 deg, op_err 0.99 mV; the CI run gives every corner.
-   * - D5
+   * - K5
      - At the crossing sf_cold_1v7 (sf, 1.7 V, -40 C), x sits 0.30 V below vdd in hold at VICM
        0.75 V, under the tail's 0.35 V, and the tail's amplifier device M5 leaves saturation at
        vdd - x = 0.25 V.
@@ -330,18 +330,18 @@ Cases found when the drawn cells replaced their schematics. Figures from one-cor
        a buffered reference that follows the pair. Listed in signoff/pending (crossings).
      - make crossings: tail_rout 2.85 x, tail_headroom -0.003 V at sf_cold_1v7; window there
        (``signoff sim crossings/tamsa_crossings.toml window --corner sf_cold_1v7``): window_tail
-       -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV. After the fix of D3
+       -0.049 V, saturation 0.038 V at VICM 0.75 V; function 0.18 mV. After the fix of K3
        (make crossings at ee36f4c, and the window and function benches at the crossing):
        tail_rout 3.42 x, tail_headroom -0.003 V; window_tail -0.039 V, saturation 0.058 V at
        VICM 0.75 V; window_top 0.050 V at 1.05 V; function 0.26 mV. Still listed.
-   * - D6
+   * - K6
      - The output common mode in hold sits under vocm (0.85 V): 14 to 71 mV under it, and
        falling with VICM by up to 42 mV over the span, in the CI run of 9298a85 (0.779 V at
        fs_hot and VICM 1.05 V). A full-scale output then reached 0.53 V per side against the
        plan's 0.6 V, and the hold common mode of the window, and with it the hold-start step of
-       D3, was up to 0.06 V lower than the plan's formula gives.
+       K3, was up to 0.06 V lower than the plan's formula gives.
      - moderate
-     - Partly mended by the fix of D3: M2 no longer loses current through the hold, and the
+     - Partly mended by the fix of K3: M2 no longer loses current through the hold, and the
        output common mode is now 16 to 41 mV under vocm, within 7.5 mV over the span at each
        corner (0.809 V at fs_hot, 1.05 V). On the circuit before, the rest at fs_hot was 26 mV of
        cmfb under vbcm and 45 mV from the switched-capacitor level shift (one dmloop run, not
@@ -440,6 +440,63 @@ commit f7bcaa7 (tamsa_ota and tamsa_lvtail extracted), unless another run is nam
        f7bcaa7 (extracted core): cycles 2 at every corner and both ends but fs_hot at 1.05 V
        (3), boot_cycles 2 at every one.
 
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed circuit with the OTA and tail drawn, the model and the documents were read and run at
+the crossings of the specified range that no CI corner covers (D1 to D9); the change of the plan
+that followed, room in the hold common-mode window and then the stretch rows, was read again (E1
+to E4). Unless a run is named, "schematic" figures come from ``signoff sim signoff/tamsa.toml
+BENCH --schematic --samples 0`` at the five corners and both ends of the span, on a copy of the
+named commit, and "extracted" figures from the CI run named in the line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run and result
+   * - D1
+     - The window had a few tens of mV: window_tail 22 mV at ss_cold (VICM 0.75 V), window_m8
+       34 mV and window_top 52 mV on the extracted core, and the tail missed its rows at the
+       crossing sf_cold_1v7.
+     - serious
+     - Room first, in the headroom sum of E2. The lowest top plate was set by the bootstraps'
+       turn-off dragging the floating plates down (doc/failures.md): a 0.5 pF capacitor from each
+       bottom plate to ground. The tail amplifier's pair at four times its width (VGS falls more
+       hot than cold) for M9, its mirror at four times its width for M8, then VCMI from 0.54 to
+       0.47 V, and 0.495 V with the larger pair of the offset row. Window rows tightened to 0.05 V.
+     - Schematic run of c0c6dac, lowest of each bound over the five corners and both ends:
+       saturation 0.075 V (ff_cold), window_pair 0.113 V, window_m9 0.076 V, window_m8 0.087 V
+       (fs_hot, VICM 1.05 V), window_tail 0.087 V (ss_cold, VICM 0.75 V), window_top 0.229 V
+       (ff_cold, VICM 1.05 V). Extracted core (``signoff sim signoff/tamsa.toml window --samples 0
+       --corner ...``), ab0b9b4 at fs_hot and 35ff7fb at ff_cold and ss_cold: 0.076, 0.122,
+       0.102, 0.088, 0.091 and 0.186 V in the same order. make crossings (schematic of 35ff7fb): every window bound above 0 at every
+       crossing, window_tail 0.029 V at sf_cold_1v7 the lowest.
+   * - D2
+     - Device stress 1.982 V at fs, 1.9 V, 85 C (Mlow_in, its gate drive overshooting the supply
+       while the boost capacitor's bottom plate dips below ground).
+     - serious
+     - Small nfet gate capacitors on the four phase nodes that overshot the supply (phi1_nd,
+       phi2_nd, in_ctl, flip_ctl), Mlow_in at 20 um and Mlow_flip at 12 um, a weaker first phi1
+       inverter and a wider Mp_phi2_c; the stress row tightened to 1.95 V at the five corners and
+       a crossing row stress_crossing at 1.98 V (doc/failures.md, Phase nodes over the supply).
+     - ``signoff sim crossings/tamsa_crossings.toml stress --schematic`` on a copy of 3483ea3 with
+       the repair: 1.947 V at ff_cold (1.961 V before), 1.960 V at fs, 1.9 V, 85 C (1.983 V),
+       1.967 V at worst over the crossings (ss_cold_1v9).
+   * - D3
+     - The OTA's gain is 64.95 dB at fs_hot against the plan's 70 dB, with a sizing comment that
+       says 70 dB.
+     - moderate
+     - Not met; listed in signoff/pending (ota_gain) with its figure. The larger input pair of the
+       offset row raised it by 2.5 dB; more needs longer cascodes and loads, which the folding
+       node's and the load's room at fs_hot pay for. The comment gives the measured gain.
+     - ota_ac, schematic of the work tree with the pair at W = 440 um: 67.2 dB at fs_hot, 70.2 dB
+       at best (ss_cold).
    * - D4
      - The model row (err_mv at most 1 mV, locked) could not catch a broken model: on the CI's tt
        tables a model without finite gain and offset gave 0.254 mV, and the offset term never
@@ -455,3 +512,86 @@ commit f7bcaa7 (tamsa_ota and tamsa_lvtail extracted), unless another run is nam
        the function levels), without offset 4.11 mV (sample 17), without both 4.34 mV. The fault
        on a copy of the work tree: match_mv 0.289 mV, model_match missed, the model row met
        (err_mv 0.254 mV).
+   * - D5
+     - model_settle was a formula from one slew rate and one time constant, 116 times faster
+       than the transistors at tt.
+     - serious
+     - The model's second time constant and its weight, fitted from the settle run; model_settle
+       from the model run on the settle stimulus (row M2 above).
+     - Row M2 above.
+   * - D6
+     - model_cm came from zero-input samples, 16 times under the transistors' figure.
+     - moderate
+     - Common-mode gain at each input level, model run on the cmshift stimulus (row M3 above).
+     - Row M3 above.
+   * - D7
+     - The sampler schematic was written by a script, which the project's style does not allow.
+     - moderate
+     - schematic/tamsa_sampler.tcl removed; schematic/tamsa_sampler.sch is the source and is
+       edited as such (Cbot, Cs and the stress repairs were made there).
+     - The file read; make netlist netlists it.
+   * - D8
+     - The layout's common centroid was held only by how the script was written, the cmfb and
+       vbn lanes coupled unequally into the folding nodes (9.3 against 5.5 fF), Magic added
+       31.6 fF of metal4 over Cc, and the tail script routed any device table by net name.
+     - moderate
+     - Each script stops, with no GDS written, when a matched device's finger centroid differs
+       from its partner's by more than 1 nm in x or y (pair, sinks, M1:M2, M5:M6, M7:M8); two
+       planted off-centre rows in tests/cases, run by ``make test`` (layout/test.tcl). vbn and
+       cmfb lanes on both sides of the sink array, odd rows mirrored. The tail script places and
+       wires each device by hand. Cc's top plate contacted by a metal4 strip at its edge.
+     - ``signoff extract`` of the redrawn cells: vbn to fold_p and fold_n 9.072 and 9.073 fF,
+       cmfb 5.759 and 5.758 fF (9.270/5.455 and 5.455/9.271 before); comp to y at Cc 3.29 fF
+       (31.57 fF before). tailloop at ff_cold and fs_hot, extracted: pm_tail 55.6 deg at worst
+       with the new Cc drawing, 56.5 deg with the old. ``signoff run`` of both cells' configurations:
+       SIGNOFF PASS.
+   * - D9
+     - Rows C5, M1, M2, M3 and M5 gave figures that the runs of the drawn core contradicted.
+     - moderate
+     - Each now gives a figure of a named run of commit f7bcaa7 or its model work tree.
+     - The rows read against their runs (tail bench for C5, model and startup benches for M1 to
+       M5).
+   * - E1
+     - A 30 % margin on every binding row caps power at 1.4 mW and puts the phase-margin floors at
+       71.5 deg, which pm_cmfb already missed.
+     - serious
+     - Margins in each row's own unit: power at most 1.4 mW at tt, phase margins at least 60 deg
+       (OTA, CMFB) and 50 deg (tail), the other binding rows 30 % inside their limits.
+     - Schematic run of c0c6dac: power 0.747 mW at tt; pm_ota 79.4 deg, pm_cmfb 68.7 deg,
+       pm_tail 60.7 deg (55.6 deg extracted at ff_cold, tailloop with the redrawn Cc); function
+       0.34 mV, settle 0.0072 %, cm_shift 0.138 mV, tail_rout 23.4 x, tail_flat 0.19 %, startup 2
+       and boot_start 2 cycles, offset_sigma 1.62 mV, all 30 % or more inside their limits;
+       sfdr 78.1 dB at ss_cold, 14.1 dB over its 64 dB.
+   * - E2
+     - VCMI and VOCM cancel out of the window, so the top-plate and tail bounds could only be
+       traded; they summed to 74 mV against the 100 mV that 50 mV each needs.
+     - serious
+     - The top plate's drop was mostly not the flip-around's own step but the bootstraps'
+       turn-off dragging the floating plates (after phi2 falls at ff_cold, and after the input
+       switch opens); Cbot took it out of the sum, which left the tail against M9 and M8.
+     - The lowest top plate on the extracted core at ff_cold, VICM 1.05 V: -0.051 V before
+       (copy of the window deck, circuit of f7bcaa7), +0.153 V with Cbot of 0.5 pF at the same
+       VCMI; window_top 0.186 V on the extracted core of 35ff7fb (VCMI 0.495 V).
+   * - E3
+     - At the crossings the tail was judged at vdd - x = 0.25 V, which the running circuit never
+       reaches there.
+     - serious
+     - The window bench prints the lowest vdd - x over its full-scale cycles; make crossings
+       passes it to the tail bench (vdx_low), whose rows named _running judge the tail from there
+       up, with the 0.25 V rows printed beside them. The crossing list now holds every crossing
+       that no CI corner covers, with window and stress.
+     - make crossings with ``--schematic`` on a copy of 3483ea3 with the stress repair: every
+       judged row met at every crossing; at sf_cold_1v7 the lowest vdd - x is 0.364 V and the tail
+       gives 70.9 x and 0.068 V of headroom from there (1.36 x and -0.020 V at 0.25 V, printed).
+   * - E4
+     - Doubling the tail for noise broke the folding-current rule (each side's fixed sink at
+       least half the tail, fixed plus CMFB sinks at least the tail), which cut the cascodes off
+       at start-up.
+     - serious
+     - The rule is printed by the window bench at every corner. The noise row stays missed: the
+       attempts that met it on schematic copies (tail doubled within the rule, loads of 1.8 to
+       3.2 pF) broke settle or the bias's start-up (doc/failures.md, Stretch rows); the tail keeps
+       its current.
+     - window, ff_cold, VICM 1.05 V, schematic of 3483ea3 with the stress repair: Msink 67.1 uA,
+       Mcm 50.2 uA, a pair side 54.4 uA, tail 109.1 uA; fold_fixed_ratio 0.615, fold_total_ratio
+       1.075.
