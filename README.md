@@ -35,15 +35,28 @@ Two runs give the figures below, each row's worst over its corners (tt 1.8 V 27 
 the row runs there, over VICM 0.75 and 1.05 V. Offset and common-mode shift are over 40
 fixed-seed mismatch samples at tt (common-mode shift at ss_cold too).
 
-- schematic, on the circuit of commit c0c6dac: `signoff sim signoff/tamsa.toml function settle
+- schematic, on the circuit of commit 1be76bc: `signoff sim signoff/tamsa.toml function settle
   offset cmshift dmloop cmloop tailloop startup sfdr power noise tail sampler_ron cmfb_ron ota_ac
   window stress --schematic`, with `signoff sim signoff/tamsa_lvtail.toml tail --schematic` and
   `signoff sim signoff/tamsa_ota.toml ota_ac --schematic`: every block from its xschem netlist
-  with estimated wire loads. The circuit of the CI run differs from it in two devices of the flip
-  bootstrap (Mdrop_flip at 3 um, Mwait_flip at 1 um), which move the stress row.
+  with estimated wire loads.
 - extracted core: the CI run (`.ci/run`, `signoff run` of each configuration in `signoff/`) of
-  commit CICOMMIT: tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance only), the
-  sampler, CMFB and bias from their schematics with estimated wire loads. CIVERDICT
+  commit 1be76bc: tamsa_ota and tamsa_lvtail extracted from their layouts (capacitance only), the
+  sampler, CMFB and bias from their schematics with estimated wire loads. All three
+  configurations end SIGNOFF PASS there.
+
+The tables below are those of the circuit of 1be76bc. The present circuit (Cbot, the tail
+amplifier and the input pair at their new sizes, Cs at 5 pF, VCMI 0.495 V, the stress repair) has
+been run on the schematic (the same command on commit c0c6dac, which differs from the present
+circuit in two devices of the flip bootstrap) and by `.ci/run` on commit 35ff7fb. On the schematic
+every row of the specification is met but the noise stretch row (184.0 uVrms at fs_hot) and the
+offset stretch row (1.62 mV with that run's draw); the window bounds keep 0.075 V or more at the
+five corners. On the extracted core the CI run gives offset sigma 1.25 mV (the offset stretch row
+met), power 0.750 mW and pm_tail 55.5 deg, but cm_shift misses at ss_cold (2.61 mV on mismatch
+sample 17, limit 1 mV): the bench's reference samples at VICM 0.9 V come 548 ns after the supply
+ramp, while the extracted core's offset is still settling there at ss_cold, and function reaches
+1.90 mV at ss_cold, VICM 1.05 V, for the same reason. signoff/pending and doc/failures.md give the
+state.
 
 The model column comes from the model bench of the same CI run, at tt: the model's parameters are
 taken from short runs of the extracted core there, and the real-number model then runs in Icarus.
@@ -117,7 +130,7 @@ The project's own rows:
 | stress_junction | at most 5.5 V | 2.936, ss_cold vicm=1.05 | 2.992, ff_cold vicm=1.05 | - |
 <!-- results: end -->
 
-The schematic run above took 20 min 6 s of wall time and 98 min of CPU on 5 cores for
+The schematic run of c0c6dac took 20 min 6 s of wall time and 98 min of CPU on 5 cores for
 signoff/tamsa.toml (every bench, 40 mismatch samples).
 
 ## Layout

@@ -543,6 +543,16 @@ Power was 1.309 mW at tt in the last. Not adopted: the bias's start-up with that
 start-up path of its own, and settling at the larger load needs more slew current. The adopted
 circuit gives 176 to 194 uVrms at fs_hot (Cbot and the larger Cs lowered it from 238 uVrms).
 
+**Common-mode shift at ss_cold on the redrawn core.** The CI run of 35ff7fb missed cm_shift at
+ss_cold: 2.61 mV on mismatch sample 17, 0.53 mV median over the 40 samples, against 0.138 mV on the
+schematic of c0c6dac. In that sample's held.txt the first -0.4 V sample at VICM 0.9 V (548 ns)
+errs by 2.73 mV against 0.13 to 0.15 mV for the later -0.4 V samples, and the zero-input samples
+still move from -0.53 mV (448 ns) to -0.08 mV (648 ns) and -0.02 mV (1248 ns): the extracted core's
+offset settles for several hundred ns after the supply ramp at ss_cold, and the bench's reference
+falls inside it (the case M4 of the design review, now far larger). function at ss_cold, VICM
+1.05 V reads 1.90 mV on the extracted core for the same reason. Not yet mended: what settles
+slowly at ss_cold with the larger pair and Cs is to be traced first.
+
 ## Model bench
 
 **Feedback factor from the bench's keepers.** The first model bench took beta as the ratio of the
