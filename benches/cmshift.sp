@@ -19,10 +19,11 @@ rphi1 phi1_s phi1 200
 rphi1e phi1e_s phi1e 200
 rphi2 phi2_s phi2 200
 
-* input: zero while settling, then -0.4, 0 and +0.4 V at VICM 0.90, 0.75 and 1.05 V
-vdiff vd 0 pwl(0 0 460n 0 461n -0.4 560n -0.4 561n 0 660n 0 661n 0.4 760n 0.4 761n -0.4 860n -0.4 861n 0
-+ 960n 0 961n 0.4 1060n 0.4 1061n -0.4 1160n -0.4 1161n 0 1260n 0 1261n 0.4)
-vcomm vc 0 pwl(0 0.9 760n 0.9 761n 0.75 1060n 0.75 1061n 1.05)
+* input: zero for 1.06 us, because at ss_cold the drawn core's offset still moves by 0.5 mV 500 ns
+* after the ramp; then -0.4, 0 and +0.4 V at VICM 0.90, 0.75 and 1.05 V
+vdiff vd 0 pwl(0 0 1060n 0 1061n -0.4 1160n -0.4 1161n 0 1260n 0 1261n 0.4 1360n 0.4 1361n -0.4 1460n -0.4 1461n 0
++ 1560n 0 1561n 0.4 1660n 0.4 1661n -0.4 1760n -0.4 1761n 0 1860n 0 1861n 0.4)
+vcomm vc 0 pwl(0 0.9 1360n 0.9 1361n 0.75 1660n 0.75 1661n 1.05)
 bsp sinp 0 v = v(vc) + v(vd)/2
 bsn sinn 0 v = v(vc) - v(vd)/2
 rsp sinp vinp 50
@@ -35,7 +36,7 @@ cln voutn 0 1p
 .control
 set num_threads=1
 save v(phi2) v(phi1e) v(sinp) v(sinn) v(voutp) v(voutn)
-tran 0.1n 1400n 0 1n uic
+tran 0.1n 2000n 0 1n uic
 let vid = v(sinp) - v(sinn)
 let vic = (v(sinp) + v(sinn))/2
 let vod = v(voutp) - v(voutn)

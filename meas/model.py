@@ -17,6 +17,8 @@ VICM0 = 0.9
 VOCM = 0.85
 HOLD_DELAY = 40e-9
 AFTER = 500e-9
+# the cmshift bench holds zero input for its first 1.06 us while the circuit settles
+CMSHIFT_AFTER = 1100e-9
 LONG_HOLD = 300e-9
 FINAL_BEFORE = 1e-9
 CM_SHIFT = 0.15
@@ -405,11 +407,11 @@ def model_at(model_starts, model_values, starts):
 class Case:
     """One transistor run and the model on its stimulus: held samples after AFTER side by side."""
 
-    def __init__(self, folder, table, vdd, vicm, params):
+    def __init__(self, folder, table, vdd, vicm, params, after=AFTER):
         self.table, self.vdd = table, vdd
-        self.samples = held(table, vdd, AFTER)
+        self.samples = held(table, vdd, after)
         if len(self.samples["start"]) < 2:
-            raise MeasError(f"{folder}: {len(self.samples['start'])} held samples after {AFTER:.3g} s")
+            raise MeasError(f"{folder}: {len(self.samples['start'])} held samples after {after:.3g} s")
         self.model_starts, model_held, self.ends, self.model_finals = replay(folder, params, table, vdd, vicm)
         self.model = model_at(self.model_starts, model_held, self.samples["start"])
         self.errors = self.model - self.samples["vod"]
@@ -478,7 +480,7 @@ def run():
     finite = 1 / (1 + 1 / (gain * beta))
     slew, tau, tau2, weight, misfit = settling(table("settle"), vdd)
     cmshift_table = table("cmshift", COLUMNS + ["vic"])
-    cmshift_samples = held(cmshift_table, vdd, AFTER)
+    cmshift_samples = held(cmshift_table, vdd, CMSHIFT_AFTER)
     vos, acm, held_gain = common_mode(cmshift_samples, at(cmshift_table["time"], cmshift_table["vic"],
                                                           cmshift_samples["sampled_at"]), finite, beta)
     params = {
@@ -500,7 +502,7 @@ def run():
     settle_case = Case(os.path.join(folder, "settle"), table("settle"), vdd, VICM0, params)
     settle_transistors, settle_model = settle_case.settle()
     every.append(np.abs(settle_case.errors).max())
-    cm_case = Case(os.path.join(folder, "cmshift"), cmshift_table, vdd, VICM0, params)
+    cm_case = Case(os.path.join(folder, "cmshift"), cmshift_table, vdd, VICM0, params, CMSHIFT_AFTER)
     cm_transistors, cm_model = cm_case.cm()
     every.append(np.abs(cm_case.errors).max())
 
@@ -517,12 +519,13 @@ def run():
     if args.sample:
         name = f"sample_{args.sample}"
         sample_table = table(f"{name}/cmshift", COLUMNS + ["vic"])
-        sample_samples = held(sample_table, vdd, AFTER)
+        sample_samples = held(sample_table, vdd, CMSHIFT_AFTER)
         sample_vos, sample_acm, _ = common_mode(sample_samples, at(sample_table["time"], sample_table["vic"],
                                                                    sample_samples["sampled_at"]), finite, beta)
         sample_params = {**params, "VOS": sample_vos, **sample_acm}
         write_params(os.path.join(folder, name, f"params_{name}.txt"), sample_params)
-        sample_cm = Case(os.path.join(folder, name, "cmshift"), sample_table, vdd, VICM0, sample_params)
+        sample_cm = Case(os.path.join(folder, name, "cmshift"), sample_table, vdd, VICM0, sample_params,
+                         CMSHIFT_AFTER)
         sample_function = Case(os.path.join(folder, name, f"vicm_{VICM0}"), table(f"{name}/vicm_{VICM0}"), vdd,
                                VICM0, sample_params)
         sample_error = max(np.abs(sample_cm.errors).max(), np.abs(sample_function.errors).max())

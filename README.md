@@ -52,10 +52,12 @@ circuit in two devices of the flip bootstrap) and by `.ci/run` on commit 35ff7fb
 every row of the specification is met but the noise stretch row (184.0 uVrms at fs_hot) and the
 offset stretch row (1.62 mV with that run's draw); the window bounds keep 0.075 V or more at the
 five corners. On the extracted core the CI run gives offset sigma 1.25 mV (the offset stretch row
-met), power 0.750 mW and pm_tail 55.5 deg, but cm_shift misses at ss_cold (2.61 mV on mismatch
-sample 17, limit 1 mV): the bench's reference samples at VICM 0.9 V come 548 ns after the supply
-ramp, while the extracted core's offset is still settling there at ss_cold, and function reaches
-1.90 mV at ss_cold, VICM 1.05 V, for the same reason. signoff/pending and doc/failures.md give the
+met), power 0.750 mW and pm_tail 55.5 deg, but cm_shift missed at ss_cold (2.61 mV on mismatch
+sample 17, limit 1 mV): the bench's reference samples at VICM 0.9 V came 548 ns after the supply
+ramp, while the extracted core's offset still settles there at ss_cold. The bench now holds zero
+input for 1.06 us first; on the extracted core at ss_cold its samples 1 to 17 then give 0.125 mV
+at worst. That run was stopped after 71 min, before its last benches, so the next CI run gives
+the extracted figures of the present circuit. signoff/pending and doc/failures.md give the
 state.
 
 The model column comes from the model bench of the same CI run, at tt: the model's parameters are

@@ -550,8 +550,12 @@ errs by 2.73 mV against 0.13 to 0.15 mV for the later -0.4 V samples, and the ze
 still move from -0.53 mV (448 ns) to -0.08 mV (648 ns) and -0.02 mV (1248 ns): the extracted core's
 offset settles for several hundred ns after the supply ramp at ss_cold, and the bench's reference
 falls inside it (the case M4 of the design review, now far larger). function at ss_cold, VICM
-1.05 V reads 1.90 mV on the extracted core for the same reason. Not yet mended: what settles
-slowly at ss_cold with the larger pair and Cs is to be traced first.
+1.05 V reads 1.90 mV on the extracted core for the same reason. The cmshift bench now holds zero
+input for 1.06 us before its levels (six cycles more, its post and the model bench read from
+1.1 us): on the extracted core at ss_cold (`signoff sim signoff/tamsa.toml cmshift --corner ss_cold
+--samples 17`) samples 1 to 17 give 0.125 mV at worst and sample 17 0.017 mV, and the model bench
+at tt still matches (model_match 0.067 mV). What settles for so long at ss_cold is not yet traced;
+the function bench's 1.90 mV at ss_cold, VICM 1.05 V, met against 5 mV, carries it too.
 
 ## Model bench
 
