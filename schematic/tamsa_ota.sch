@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=fold_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=tail}
-T {W=440 L=1.1 nf=40: 484 um2, four times the first area, for a held offset sigma of 1.43 mV with Cs at 5 pF (offset stretch row), forty 11 um fingers} -60 50 0 0 0.2 0.2 {}
+T {W=440 L=1.1 nf=40: 484 um2, four times the first area, for the offset stretch row: 1.25 mV sigma extracted, 1.43 and 1.62 mV on the schematic with two mismatch draws, Cs at 5 pF, forty 11 um fingers} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Min_n L=1.1 W=440 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=fold_n}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 20 720 0 1 {name=l33 lab=load_p}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l34 lab=outp}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l35 lab=vbpc}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l36 lab=vdd}
-T {W=160 L=1: rout for 70 dB, wide enough to keep load_p below vdd - 0.3 V} -60 800 0 0 0.2 0.2 {}
+T {W=160 L=1: wide enough to keep load_p below vdd - 0.3 V; with it the OTA gives 67.2 dB at fs_hot, not the 70 dB planned} -60 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=Mcasp_n L=1 W=160 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 720 0 1 {name=l37 lab=load_n}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l38 lab=outn}
