@@ -158,3 +158,15 @@ spectrum linearity cmsweep: $(VENV)/ready
 	$(if $(MODEL_PARAMS),,-$(MAKE) --no-print-directory $(RECORD_FILES))
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" tclsh model/records.tcl $@ --doc doc/records.md \
 	  --origin "$(strip $(RECORD_ORIGIN))" $(RECORD_PARAMS)
+
+# README's results tables, doc/corners.md and the datasheet's generated tables from the signoff
+# runs in DOC_DIR (build/signoff after .ci/run); DOC_RUN names that run in the documents
+DOC_DIR ?= build/signoff
+DOC_RUN ?= the runs in $(DOC_DIR)
+DOC_VALUES = $(subst $(eval) ,$(comma),$(foreach config,tamsa tamsa_ota tamsa_lvtail,$(config)=$(DOC_DIR)/$(config)/spec/values.csv))
+comma := ,
+.PHONY: docs
+docs:
+	$(PYTHON) doc/results.py '$(DOC_VALUES)' '$(DOC_RUN)'
+	$(PYTHON) doc/corners.py '$(DOC_VALUES)' '$(DOC_RUN)'
+	$(PYTHON) doc/datasheet.py '$(DOC_VALUES)' '$(DOC_RUN)' $(DOC_DIR)/tamsa '$(DOC_RUN)'

@@ -3,10 +3,12 @@
 python3 doc/datasheet.py NAME=CSV[,NAME=CSV...] "RUN" MODEL_DIR "MODEL_RUN" [DATASHEET]
 
 NAME=CSV names the spec/values.csv of each configuration's run (tamsa, tamsa_ota, tamsa_lvtail)
-and RUN says which run that was. MODEL_DIR holds `signoff sim ... model` output folders, one
-spec/model/CORNER/command.log under it for each of the five corners, and MODEL_RUN
-says which run that was. Each row's figure at a corner is the one nearest its limit there; min
-and max are over the corners, typ is tt's.
+and RUN says which run that was. MODEL_DIR holds `signoff run` or `signoff sim` output folders
+with one spec/model/tt/command.log under it and at most one spec/model/CORNER/command.log for
+each other corner, which give the model table a column each, and the dmloop runs at each corner
+and VICM, which give the output common-mode table; MODEL_RUN says which run that was. Each row's
+figure at a corner is the one nearest its limit there; min and max are over the corners, typ is
+tt's.
 """
 import re
 import sys
@@ -16,6 +18,12 @@ from corners import CORNERS, at_corner
 from results import CONFIGS, limit, read, rows_of
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# the output common-mode reference on pin vocm, and a full-scale output's swing per side about
+# the hold common mode (1 Vpp differential); the plan asks 0.6 to 1.1 V per side
+VOCM = 0.85
+SWING = 0.25
+PLAN_LOW = 0.6
 
 CONDITIONS = {
     "function_tt": "eight levels over +-0.45 V differential, VICM 0.9 V, tt",
@@ -92,7 +100,7 @@ def characteristics(values, run):
                 label += " (stretch)"
             where = view if row["name"] != "model" else "model against the extracted core"
             if not found:
-                lines.append(f"| {label} | {CELL_CONDITIONS.get((name, row['name']), CONDITIONS.get(row['name'], ''))} | | not run | | "
+                lines.append(f"| {label} | {CELL_CONDITIONS.get((name, row['name']), CONDITIONS.get(row['name'], ''))} | | no figure in this run | | "
                              f"{row.get('unit', '')} | {limit(row)} | {where} |")
                 continue
             typ = number(found["tt"]) if "tt" in found else ""
@@ -106,25 +114,37 @@ def characteristics(values, run):
                         "mismatch samples; typ is tt's."]
 
 
+def runs(folder, pattern):
+    """Run files under the folder, leaving out the runs of planted faults that signoff run makes."""
+    return sorted(path for path in Path(folder).glob(f"**/{pattern}")
+                  if "faults" not in path.relative_to(folder).parts)
+
+
 def model_figures(folder):
+    """Model parameters at each corner that has one model run under the folder; tt must have one."""
     figures = {}
     for corner in CORNERS:
-        logs = sorted(Path(folder).glob(f"**/spec/model/{corner}/command.log"))
-        if len(logs) != 1:
+        logs = runs(folder, f"spec/model/{corner}/command.log")
+        if len(logs) > 1:
             sys.exit(f"{folder}: {len(logs)} model runs at {corner}, expected one")
+        if not logs:
+            continue
         log = logs[0]
         figures[corner] = {name: float(value) for name, value in
                            (match.groups() for match in map(FIGURE.match, log.read_text().splitlines()) if match)}
         missing = [name for name, _, _ in MODEL_FIGURES if name not in figures[corner]]
         if missing:
             sys.exit(f"{log}: no {', '.join(missing)}")
+    if "tt" not in figures:
+        sys.exit(f"{folder}: no model run at tt")
     return figures
 
 
 def model_table(figures, run):
-    lines = ["| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    corners = [corner for corner in CORNERS if corner in figures]
+    lines = ["| parameter | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name, label, unit in MODEL_FIGURES:
-        lines.append(f"| {label} | {unit} | " + " | ".join(number(figures[c][name]) for c in CORNERS) + " |")
+        lines.append(f"| {label} | {unit} | " + " | ".join(number(figures[c][name]) for c in corners) + " |")
     return lines + ["", f"Parameters from {run}."]
 
 
@@ -138,6 +158,42 @@ def replace(text, mark, lines):
     return head + begin + "\n" + "\n".join(body) + "\n" + end + tail
 
 
+def output_common_mode(folder, run):
+    """Hold common mode at each corner and VICM from the dmloop runs under the folder."""
+    found = {}
+    for log in runs(folder, "spec/dmloop/*/run.log"):
+        corner, sep, vicm = log.parent.name.partition("_vicm_")
+        if corner not in CORNERS or not sep:
+            sys.exit(f"{log}: no corner and VICM in the folder's name")
+        values = [float(match.group(2)) for match in map(FIGURE.match, log.read_text().splitlines())
+                  if match and match.group(1) == "op_hold_ocm"]
+        if len(values) != 1:
+            sys.exit(f"{log}: {len(values)} op_hold_ocm lines, expected one")
+        found[(corner, vicm)] = values[0]
+    vicms = sorted({vicm for _, vicm in found}, key=float)
+    missing = [f"{c} VICM {v}" for c in CORNERS for v in vicms if (c, v) not in found]
+    if not found or missing:
+        sys.exit(f"{folder}: no dmloop run at {', '.join(missing) or 'any corner'}")
+    lines = [f"The output common mode in hold sits under vocm ({VOCM:g} V). The figures are the hold "
+             "operating points that the dmloop bench prints (op_hold_ocm: .op of the hold "
+             "configuration started from the node voltages 40 ns into the sixteenth hold, which "
+             f"the op_dmloop row holds within 5 mV of the transient), from {run}:", "",
+             "| corner | " + " | ".join(f"VICM {v} V" for v in vicms) + " | unit |",
+             "|---|" + "---|" * len(vicms) + "---|"]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | " + " | ".join(f"{found[(corner, v)]:.3f}" for v in vicms) + " | V |")
+    lowest = min(found, key=found.get)
+    typical = min(found[(c, v)] for c, v in found if c == "tt")
+    under = sorted(1e3 * (VOCM - value) for value in found.values())
+    low, low_tt = found[lowest] - SWING, typical - SWING
+    relation = "under" if low < PLAN_LOW else "within"
+    lines += ["", f"That is {under[0]:.0f} to {under[-1]:.0f} mV under vocm. With a full-scale output "
+              f"of {SWING:g} V per side about that level, the low side reaches {low:.3f} V at "
+              f"{lowest[0]} (VICM {lowest[1]} V) and {low_tt:.3f} V at tt, {relation} the "
+              f"{PLAN_LOW:g} V of the plan's swing per side."]
+    return lines
+
+
 def main():
     if len(sys.argv) < 5:
         sys.exit(__doc__)
@@ -146,6 +202,7 @@ def main():
     text = path.read_text()
     text = replace(text, "characteristics", characteristics(values, run))
     text = replace(text, "model", model_table(model_figures(model_dir), model_run))
+    text = replace(text, "output common mode", output_common_mode(model_dir, model_run))
     path.write_text(text)
 
 

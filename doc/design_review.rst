@@ -551,6 +551,11 @@ named commit, and "extracted" figures from the CI run named in the line.
      - Each now gives a figure of a named run of commit f7bcaa7 or its model work tree.
      - The rows read against their runs (tail bench for C5, model and startup benches for M1 to
        M5).
+   * - D10
+     - Datasheet and README results gave the circuit of 1be76bc (Cs 2.47 pF).
+     - moderate
+     - Regenerated from the shipped circuit's CI run; tables not rerun name their circuit.
+     - The generators in doc/ on the CI run of 8a713a5.
    * - E1
      - A 30 % margin on every binding row caps power at 1.4 mW and puts the phase-margin floors at
        71.5 deg, which pm_cmfb already missed.

@@ -1,15 +1,17 @@
-"""Writes the results tables of README.md from two signoff runs' spec/values.csv.
+"""Writes the results tables of README.md from signoff runs' spec/values.csv.
 
-python3 doc/results.py NAME=CSV[,NAME=CSV...] NAME=CSV[,NAME=CSV...] [README]
+python3 doc/results.py NAME=CSV[,NAME=CSV...] "RUN" [--schematic NAME=CSV[,NAME=CSV...] "RUN"] [README]
 
-The first list is the schematic run, the second the extracted one; NAME is the configuration
-(tamsa, tamsa_ota, tamsa_lvtail) whose run wrote that values.csv. The model column comes from the
-extracted run, whose model bench takes its parameters from the extracted core. Each row of each configuration
-gets its worst figure (the one nearest its limit) and where it came from, for the two runs side by
-side; a row of a cell's configuration is named after that configuration, since tamsa_ota's pm_ota
-is another bench's figure than tamsa's. The tables go between the markers
-'<!-- results: begin -->' and '<!-- results: end -->'.
+The first list is the extracted run (the CI run: tamsa_ota and tamsa_lvtail drawn) and RUN says
+which run that was; --schematic adds a column for a run with every block from its schematic. NAME
+is the configuration (tamsa, tamsa_ota, tamsa_lvtail) whose run wrote that values.csv. The model
+column comes from the extracted run, whose model bench takes its parameters from the extracted
+core. Each row of each configuration gets its worst figure (the one nearest its limit) and where it
+came from; a row of a cell's configuration is named after that configuration, since tamsa_ota's
+pm_ota is another bench's figure than tamsa's. The tables, and a sentence naming each run, go
+between the markers '<!-- results: begin -->' and '<!-- results: end -->'.
 """
+import argparse
 import csv
 import sys
 import tomllib
@@ -52,6 +54,9 @@ def read(items):
                 try:
                     value = float(entry["value"])
                 except ValueError:
+                    # the row's cell then says that the run gave no figure
+                    print(f"{path}: {entry['row']} at {entry['where']} has no number: "
+                          f"{entry['value']!r}", file=sys.stderr)
                     continue
                 values.setdefault((name, entry["row"]), []).append((value, entry["where"]))
     return values
@@ -59,7 +64,7 @@ def read(items):
 
 def worst(row, entries):
     if not entries:
-        return "not run"
+        return "no figure in this run"
     if "min" in row and "max" not in row:
         value, where = min(entries)
     elif "max" in row and "min" not in row:
@@ -98,29 +103,46 @@ def model_figure(config, row, extracted):
 
 
 def table(rows, schematic, extracted):
-    lines = ["| row | limit | schematic | extracted core | model |", "|---|---|---|---|---|"]
+    """One line a row; the schematic column only where a schematic run is given."""
+    views = ([("schematic", schematic)] if schematic is not None else []) + [("extracted core", extracted)]
+    lines = ["| row | limit | " + " | ".join(view for view, _ in views) + " | model |",
+             "|---|---|" + "---|" * len(views) + "---|"]
     for config, row in rows:
         key = (config, row["name"])
         name = row["name"] if config == "tamsa" else f"{config}: {row['name']}"
         name += " (stretch)" if row.get("stretch") else ""
         transistors = not row["figure"].startswith("model.")
-        lines.append(f"| {name} | {limit(row)} "
-                     f"| {worst(row, schematic.get(key, [])) if transistors else '-'} "
-                     f"| {worst(row, extracted.get(key, [])) if transistors else '-'} "
-                     f"| {model_figure(config, row, extracted)} |")
+        figures = [worst(row, values.get(key, [])) if transistors else "-" for _, values in views]
+        lines.append(f"| {name} | {limit(row)} | " + " | ".join(figures)
+                     + f" | {model_figure(config, row, extracted)} |")
     return lines
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Writes the results tables of README.md.")
+    parser.add_argument("extracted", help="NAME=CSV[,NAME=CSV...] of the extracted run")
+    parser.add_argument("run", help="which run the extracted figures come from")
+    parser.add_argument("readme", nargs="?", default="README.md")
+    parser.add_argument("--schematic", nargs=2, metavar=("LIST", "RUN"),
+                        help="NAME=CSV[,NAME=CSV...] of a schematic run, and which run that was")
+    return parser.parse_args(argv)
+
+
 def main():
-    schematic, extracted = read(sys.argv[1]), read(sys.argv[2])
-    readme = Path(sys.argv[3] if len(sys.argv) > 3 else "README.md")
+    args = arguments(sys.argv[1:])
+    extracted = read(args.extracted)
+    schematic = read(args.schematic[0]) if args.schematic else None
+    readme = Path(args.readme)
     locked, own = [], []
     for config in CONFIGS:
         name = Path(config).stem
         for row in rows_of(config):
             (locked if row["locked"] else own).append((name, row))
+    runs = f"Extracted core and model: {args.run}."
+    if args.schematic:
+        runs += f" Schematic: {args.schematic[1]}."
     body = ["<!-- generated by doc/results.py; edit that script, not these lines -->", "",
-            "Rows of the specification (the locked limits files):", ""]
+            runs, "", "Rows of the specification (the locked limits files):", ""]
     body += table(locked, schematic, extracted)
     body += ["", "The project's own rows:", ""]
     body += table(own, schematic, extracted)

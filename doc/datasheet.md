@@ -23,7 +23,7 @@ at one VDSsat of compliance.
 
 | block | function |
 |---|---|
-| tamsa_sampler (two) | bootstrapped NMOS input switch, sampling capacitor Cs (cap_mim_m3_1, 35 um by 35 um, 2.47 pF at tt), top-plate switch to vcmi on phi1e, bootstrapped flip switch from the bottom plate to the output on phi2 |
+| tamsa_sampler (two) | bootstrapped NMOS input switch, sampling capacitor Cs (cap_mim_m3_1, 50 um by 50 um, about 5 pF), a 0.5 pF capacitor (16 um by 16 um) from the bottom plate to ground, top-plate switch to vcmi on phi1e, bootstrapped flip switch from the bottom plate to the output on phi2 |
 | tamsa_ota | folded-cascode OTA with a pfet_01v8_lvt input pair whose sources and n-well sit on the tail node x |
 | tamsa_lvtail | the low-voltage tail source: output transistor M2, reference M1, NMOS error amplifier with mirror load, Miller Cc with series Rc |
 | tamsa_cmfb | switched-capacitor common-mode feedback and the output reset switch |
@@ -52,7 +52,7 @@ would otherwise give.
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | |
 | vinp, vinn | analog input | differential input, 1 Vpp differential full scale, common mode 0.75 to 1.05 V |
-| voutp, voutn | analog output | held output, 1 pF load per side; common mode in hold 16 to 41 mV under vocm (Output common mode) |
+| voutp, voutn | analog output | held output, 1 pF load per side; common mode in hold 13 to 47 mV under vocm (Output common mode) |
 | phi1 | clock | track phase |
 | phi1e | clock | early track phase, opens the top plates (the sampling instant) |
 | phi2 | clock | hold phase |
@@ -101,54 +101,63 @@ the track and hold configurations with kT/C added, because ngspice has no period
 
 | characteristic | conditions | min | typ | max | unit | limit | view |
 |---|---|---|---|---|---|---|---|
-| held sample error, worst of eight levels over +-0.45 V differential, typical | eight levels over +-0.45 V differential, VICM 0.9 V, tt |  | 0.2507 |  | mV | at most 5 mV | extracted core |
-| held sample error, worst of eight levels over +-0.45 V differential, over the common-mode span | eight levels over +-0.45 V differential, VICM 0.75, 0.9 and 1.05 V | 0.2334 | 0.2554 | 0.328 | mV | at most 5 mV | extracted core |
-| input-referred hold offset, sigma of 40 fixed-seed mismatch samples, untrimmed, extracted core, typical | zero input, 40 fixed-seed mismatch samples, tt |  | 1.97 |  | mV | at most 2.5 mV (sigma of 40 samples) | extracted core |
-| held differential output moved by a +-150 mV input common-mode shift, worst mismatch sample, extracted | inputs -0.4, 0 and +0.4 V, VICM 0.75 to 1.05 V, worst of 40 samples, tt and ss_cold | 0.0561 | 0.0561 | 0.1004 | mV | at most 1 mV | extracted core |
-| magnitude of the low-voltage tail output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, on transistors | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 82.18 | 89.24 | 328.1 | x | at least 10 x | extracted core |
-| tail current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, on transistors | vdd - x from 0.6 V down to 0.25 V | 0.0504 | 0.1046 | 0.1366 | % | at most 2 % | extracted core |
-| error 40 ns after hold start for a 1 Vpp differential step, 1 pF per side, both ends of the common-mode span, extracted | 1 Vpp differential step, 1 pF per side, 40 ns after hold start, VICM 0.75 and 1.05 V | 0.0003133 | 0.0003133 | 0.002125 | % | at most 0.1 % | extracted core |
-| phase margin of the OTA's differential hold loop | hold configuration, VICM 0.75 and 1.05 V | 76.45 | 76.82 | 77.33 | deg | at least 55 deg | extracted core |
-| phase margin of the common-mode feedback loop | hold and track, VICM 0.75 and 1.05 V | 70.7 | 76.44 | 77.72 | deg | at least 55 deg | extracted core |
-| phase margin of the low-voltage tail source's loop | hold and track, VICM 0.75 and 1.05 V | 74.47 | 76.25 | 80.4 | deg | at least 45 deg | extracted core |
+| held sample error, worst of eight levels over +-0.45 V differential, typical | eight levels over +-0.45 V differential, VICM 0.9 V, tt |  | 0.2315 |  | mV | at most 5 mV | extracted core |
+| held sample error, worst of eight levels over +-0.45 V differential, over the common-mode span | eight levels over +-0.45 V differential, VICM 0.75, 0.9 and 1.05 V | 0.2164 | 0.2356 | 1.904 | mV | at most 5 mV | extracted core |
+| input-referred hold offset, sigma of 40 fixed-seed mismatch samples, untrimmed, extracted core, typical | zero input, 40 fixed-seed mismatch samples, tt |  | 1.249 |  | mV | at most 2.5 mV (sigma of 40 samples) | extracted core |
+| held differential output moved by a +-150 mV input common-mode shift, worst mismatch sample, extracted | inputs -0.4, 0 and +0.4 V, VICM 0.75 to 1.05 V, worst of 40 samples, tt and ss_cold | 0.06632 | 0.06632 | 0.1252 | mV | at most 1 mV | extracted core |
+| magnitude of the low-voltage tail output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, on transistors | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 20.83 | 101.5 | 319.3 | x | at least 10 x | extracted core |
+| tail current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, on transistors | vdd - x from 0.6 V down to 0.25 V | 0.01974 | 0.01974 | 0.2197 | % | at most 2 % | extracted core |
+| error 40 ns after hold start for a 1 Vpp differential step, 1 pF per side, both ends of the common-mode span, extracted | 1 Vpp differential step, 1 pF per side, 40 ns after hold start, VICM 0.75 and 1.05 V | 0.0006057 | 0.001207 | 0.01028 | % | at most 0.1 % | extracted core |
+| phase margin of the OTA's differential hold loop | hold configuration, VICM 0.75 and 1.05 V | 77.39 | 77.61 | 78.05 | deg | at least 55 deg | extracted core |
+| phase margin of the common-mode feedback loop | hold and track, VICM 0.75 and 1.05 V | 68.09 | 73.56 | 74.53 | deg | at least 55 deg | extracted core |
+| phase margin of the low-voltage tail source's loop | hold and track, VICM 0.75 and 1.05 V | 55.5 | 59.24 | 63.84 | deg | at least 45 deg | extracted core |
 | clock cycles after the end of the supply ramp until every bootstrap gives its settled gate drive | 1 us supply ramp, clocks running, cycles after the ramp | 2 | 2 | 2 | cycles | at most 3 cycles | extracted core |
-| clock cycles after the supply ramp until held samples are within 1 mV of their settled value | 1 us supply ramp, held samples within 1 mV | 2 | 2 | 3 | cycles | at most 20 cycles | extracted core |
-| SFDR of 64 coherent held samples taken after start-up, near-Nyquist full-scale tone, on transistors | 31/64 fs tone, 1 Vpp differential, 64 coherent samples | 88.27 | 92.7 | 101.8 | dB | at least 64 dB | extracted core |
-| supply power while sampling at 10 MS/s, bench clocks excluded | 10 MS/s, bench clocks excluded, tt |  | 0.7473 |  | mW | at most 2 mW | extracted core |
-| largest difference between the model's and the transistors' held samples | function bench's levels at VICM 0.75, 0.9 and 1.05 V, tt |  | 0.01449 |  | mV | at most 1 mV | model against the extracted core |
-| integrated differential output noise with kT/C, an estimate from .noise (stretch) | track and hold .noise with kT/C, estimate | 181.8 | 216.7 | 238.4 | uVrms | at most 150 uVrms | extracted core |
-| input-referred hold offset sigma, stretch (stretch) | zero input, 40 fixed-seed mismatch samples, tt |  | 1.97 |  | mV | at most 1.5 mV (sigma of 40 samples) | extracted core |
-| phase margin of the OTA alone in the hold configuration, with the circuit's feedback factor and 1 pF loads, extracted | ota_ac, hold loop with the real CMFB, bias and tail, VICM 0.9 V | 76.55 | 76.91 | 77.08 | deg | at least 55 deg | tamsa_ota extracted |
-| magnitude of the drawn tail's output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, extracted | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 82.18 | 89.24 | 328.1 | x | at least 10 x | tamsa_lvtail extracted |
-| drawn tail's current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, extracted | vdd - x from 0.6 V down to 0.25 V | 0.0504 | 0.1046 | 0.1366 | % | at most 2 % | tamsa_lvtail extracted |
+| clock cycles after the supply ramp until held samples are within 1 mV of their settled value | 1 us supply ramp, held samples within 1 mV | 2 | 2 | 2 | cycles | at most 20 cycles | extracted core |
+| SFDR of 64 coherent held samples taken after start-up, near-Nyquist full-scale tone, on transistors | 31/64 fs tone, 1 Vpp differential, 64 coherent samples | 78.81 | 86.23 | 91.51 | dB | at least 64 dB | extracted core |
+| supply power while sampling at 10 MS/s, bench clocks excluded | 10 MS/s, bench clocks excluded, tt |  | 0.7499 |  | mW | at most 2 mW | extracted core |
+| largest difference between the model's and the transistors' held samples | function bench's levels at VICM 0.75, 0.9 and 1.05 V, tt |  | 0.01311 |  | mV | at most 1 mV | model against the extracted core |
+| integrated differential output noise with kT/C, an estimate from .noise (stretch) | track and hold .noise with kT/C, estimate | 141.4 | 169.3 | 184.2 | uVrms | at most 150 uVrms | extracted core |
+| input-referred hold offset sigma, stretch (stretch) | zero input, 40 fixed-seed mismatch samples, tt |  | 1.249 |  | mV | at most 1.5 mV (sigma of 40 samples) | extracted core |
+| phase margin of the OTA alone in the hold configuration, with the circuit's feedback factor and 1 pF loads, extracted | ota_ac, hold loop with the real CMFB, bias and tail, VICM 0.9 V | 77.39 | 77.74 | 78.03 | deg | at least 55 deg | tamsa_ota extracted |
+| magnitude of the drawn tail's output resistance over that of a single transistor of equal size and current, smallest from 0.25 to 0.6 V, extracted | tamsa_lvtail with tamsa_bias, vdd - x from 0.25 to 0.6 V, 1 Hz | 20.83 | 101.5 | 319.3 | x | at least 10 x | tamsa_lvtail extracted |
+| drawn tail's current deviation from its 0.6 V value, output voltage from 0.6 V down to 0.25 V, extracted | vdd - x from 0.6 V down to 0.25 V | 0.01974 | 0.01974 | 0.2197 | % | at most 2 % | tamsa_lvtail extracted |
 
-Figures from the CI run (`.ci/run`) of commit 1be76bc. Min and max are over the corners that the row runs at, each corner's figure being its worst over the row's common-mode ends and mismatch samples; typ is tt's.
+Figures from the CI run (`.ci/run` on a clean clone) of commit 8a713a5. Min and max are over the corners that the row runs at, each corner's figure being its worst over the row's common-mode ends and mismatch samples; typ is tt's.
 <!-- characteristics: end -->
 
-Two rows are missed. Noise (a stretch row) is dominated by the OTA's folding and CMFB sinks, and
-offset sigma meets its binding limit of 2.5 mV but not the 1.5 mV stretch. The project's own rows,
-each at each corner, are in the corner table of the repository (Rows at each corner).
+One row is missed: noise, a stretch row, at 184.2 uVrms at fs_hot against 150 uVrms; it is
+dominated by the OTA's folding and CMFB sinks. Offset sigma, 1.249 mV, meets the 1.5 mV stretch as
+well as its binding limit of 2.5 mV. The function row's worst figure, 1.904 mV at ss_cold and VICM
+1.05 V, is the first of the bench's eight held samples there (-0.45 V, after five zero-input
+cycles); the other seven are within 0.25 mV of their inputs (read from that run's held.txt). The
+project's own rows, each at each corner, are in the corner table of the repository (Rows at each
+corner).
 
 ### Output common mode
 
-The output common mode in hold sits under vocm (0.85 V). The figures are the hold operating points
-that the dmloop bench prints, 40 ns into hold after 30 cycles (CI run of 1be76bc, tamsa_ota and
-tamsa_lvtail extracted):
+<!-- output common mode: begin -->
+<!-- generated by doc/datasheet.py; edit that script, not these lines -->
+
+The output common mode in hold sits under vocm (0.85 V). The figures are the hold operating points that the dmloop bench prints (op_hold_ocm: .op of the hold configuration started from the node voltages 40 ns into the sixteenth hold, which the op_dmloop row holds within 5 mV of the transient), from the CI run (`.ci/run` on a clean clone) of commit 8a713a5:
 
 | corner | VICM 0.75 V | VICM 1.05 V | unit |
 |---|---|---|---|
-| tt | 0.825 | 0.820 | V |
-| ss_cold | 0.828 | 0.834 | V |
-| ss_hot | 0.817 | 0.816 | V |
-| ff_cold | 0.832 | 0.824 | V |
-| fs_hot | 0.811 | 0.809 | V |
+| tt | 0.818 | 0.824 | V |
+| ss_cold | 0.822 | 0.837 | V |
+| ss_hot | 0.808 | 0.821 | V |
+| ff_cold | 0.824 | 0.827 | V |
+| fs_hot | 0.803 | 0.814 | V |
 
-With a full-scale output of 0.25 V per side about that level, the low side reaches 0.559 V at
-fs_hot and 0.570 V at tt, under the 0.6 V of the plan's swing per side; the held samples still
-meet the function and settle rows there. On the circuit before the tail amplifier was scaled, one
-dmloop run at fs_hot and VICM 1.05 V put 26 mV of the shortfall in cmfb sitting under vbcm and
-45 mV in the switched-capacitor level shift; that split was not measured again. Not corrected: raising the hold common mode raises x by as much, which the tail's
-compliance at ss_cold and VICM 0.75 V (22 mV of margin) leaves little room for without a new VCMI.
+That is 13 to 47 mV under vocm. With a full-scale output of 0.25 V per side about that level, the low side reaches 0.553 V at fs_hot (VICM 0.75 V) and 0.568 V at tt, under the 0.6 V of the plan's swing per side.
+<!-- output common mode: end -->
+
+The held samples still meet the function and settle rows there: 0.342 mV and 0.0072 % at
+fs_hot in the same run. On an earlier circuit (before the tail amplifier was scaled) one dmloop
+run at fs_hot and VICM 1.05 V put 26 mV of the shortfall in cmfb sitting under vbcm and 45 mV in
+the switched-capacitor level shift; that split was not measured again. Not corrected: a higher
+vocm would fit the window (window_tail keeps 0.091 V at ss_cold and VICM 0.75 V in the same run),
+but the 34 mV spread of the hold common mode over the corners leaves no level that keeps both ends
+of a full-scale output within 0.6 to 1.1 V per side.
 
 ## Model
 
@@ -172,6 +181,29 @@ off, and compares the held samples.
 <!-- model: begin -->
 <!-- generated by doc/datasheet.py; edit that script, not these lines -->
 
+| parameter | unit | tt |
+|---|---|---|
+| settling time constant | ns | 3.537 |
+| slew rate, differential | V/us | 111.6 |
+| OTA dc gain A | dB | 68.67 |
+| hold loop gain A beta | dB | 66.27 |
+| feedback factor |  | 0.7589 |
+| Cs per side | pF | 5.03 |
+| OTA offset, no mismatch | mV | 0.0004966 |
+| common-mode-to-differential gain | mV/V | 0.0003058 |
+| sampled kT/C, differential | uVrms | 46.6 |
+| largest model-to-transistor difference | mV | 0.01311 |
+
+Parameters from the CI run (`.ci/run` on a clean clone) of commit 8a713a5.
+<!-- model: end -->
+
+The table below comes from the earlier circuit of 1be76bc, with Cs of 2.47 pF at tt, before Cs went
+to 5 pF and the input pair, the tail amplifier, VCMI and the flip bootstrap changed; it was
+generated by doc/datasheet.py from the model bench's runs at commit 0d6f4e6 at each corner
+(`signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER`),
+which give the long records below their parameters. The other corners were not rerun on the present
+circuit.
+
 | parameter | unit | tt | ss_cold | ss_hot | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | settling time constant | ns | 2.104 | 1.892 | 2.698 | 1.688 | 2.535 |
@@ -185,9 +217,6 @@ off, and compares the held samples.
 | sampled kT/C, differential | uVrms | 62.94 | 51.58 | 64.52 | 59.38 | 64.87 |
 | largest model-to-transistor difference | mV | 0.01449 | 0.0336 | 0.01748 | 0.01447 | 0.04629 |
 
-Parameters from the model bench's runs at commit 0d6f4e6 (circuit of 1be76bc) that give the long records their parameters (`signoff sim signoff/tamsa.toml model --corner CORNER --samples 0 --out build/records/CORNER`); at tt they equal the CI run's.
-<!-- model: end -->
-
 The model is linear apart from slewing, with a common-mode gain that is a quadratic in the input
 level, fitted over 0.75 to 1.05 V at -0.4, 0 and +0.4 V.
 
@@ -195,9 +224,12 @@ level, fitted over 0.75 to 1.05 V at -0.4, 0 and +0.4 V.
 
 The model carries the records too long for transistors (`make spectrum`, `make linearity`,
 `make cmsweep`, recorded in "Model records" in `doc/`), each at the parameters of the model bench's
-run at each of the five corners. These figures come from the model. Its noise is the sampled kT/C
-alone: the OTA's hold noise, which the .noise estimate puts at about 230 uVrms, is not in the
-model, so SNDR and ENOB below are those of the sampling network and not of the whole circuit.
+run at each of the five corners. These figures come from the model, at the parameters of the
+earlier circuit of 1be76bc with Cs of 2.47 pF (the five-corner table under Model); they were not
+rerun on the present circuit. The model's noise is the sampled kT/C alone: the OTA's hold noise,
+which puts the .noise estimate of the present circuit at 141 to 184 uVrms over the corners
+(Electrical characteristics), is not in the model, so SNDR and ENOB below are those of the
+sampling network and not of the whole circuit.
 
 | record | tt | worst corner |
 |---|---|---|
@@ -215,7 +247,8 @@ the common-mode sweep is the model's extrapolation of a slope taken over that sp
 by a plain one, M2 mirroring a diode-connected M1 at the same current (112.82 uA against
 112.25 uA at tt in hold), and runs offset and common-mode shift over 40 mismatch samples on the
 transistors, with tamsa_ota extracted and the tail from its schematic in both circuits (copies of
-the work tree at ee36f4c, the circuit of 1be76bc).
+the work tree at ee36f4c, the earlier circuit of 1be76bc with Cs of 2.47 pF; not rerun on the
+present circuit).
 
 | figure | low-voltage tail | plain tail |
 |---|---|---|
@@ -229,16 +262,19 @@ the work tree at ee36f4c, the circuit of 1be76bc).
 
 The low-voltage tail holds M2's current to within 1.5 % over the common-mode span where the plain
 tail moves it by 11 to 16 %, and it cuts the worst sample's common-mode shift by 5.0 times at tt
-and 8.6 times at ss_cold. The offset, which the tail does not set, is unchanged. The cmshift
-bench takes its reference sample 548 ns after the start of the supply ramp; with the inputs 1 us
-later the shift without mismatch at ss_cold falls from 0.012 to 0.004 mV, so without mismatch
-the start-up settling in the ss_cold figure is under 0.01 mV; the mismatch samples were not rerun
-that way.
+and 8.6 times at ss_cold. The offset, which the tail does not set, is unchanged. In these runs
+the cmshift bench took its reference sample 548 ns after the start of the supply ramp; with the
+inputs 1 us later the shift without mismatch at ss_cold fell from 0.012 to 0.004 mV, so without
+mismatch the start-up settling in the ss_cold figure was under 0.01 mV; the mismatch samples were
+not rerun that way. The cmshift bench now holds zero input for 1.06 us before its levels.
 
 ## Plots
 
 The plots are drawn by `doc/plots.py` (`make plots`) from runs at tt with tamsa_ota and
-tamsa_lvtail extracted; each caption names its run.
+tamsa_lvtail extracted; each caption names its run. The six plots of the circuit's behaviour
+(settling, spectrum, tail, loops, offset, held output) come from runs of the earlier circuit of
+1be76bc with Cs of 2.47 pF and were not redrawn on the present circuit; the two layout pictures
+are the present drawing.
 
 ![settling](settling.png)
 ![spectrum](spectrum.png)
