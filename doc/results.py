@@ -118,11 +118,12 @@ def table(rows, schematic, extracted):
     return lines
 
 
-def arguments(argv):
-    parser = argparse.ArgumentParser(description="Writes the results tables of README.md.")
+def arguments(argv, description="Writes the results tables of README.md.", output="README.md"):
+    """The extracted run, which run it was, the file to write and an optional schematic run."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("extracted", help="NAME=CSV[,NAME=CSV...] of the extracted run")
     parser.add_argument("run", help="which run the extracted figures come from")
-    parser.add_argument("readme", nargs="?", default="README.md")
+    parser.add_argument("output", nargs="?", default=output)
     parser.add_argument("--schematic", nargs=2, metavar=("LIST", "RUN"),
                         help="NAME=CSV[,NAME=CSV...] of a schematic run, and which run that was")
     return parser.parse_args(argv)
@@ -132,7 +133,7 @@ def main():
     args = arguments(sys.argv[1:])
     extracted = read(args.extracted)
     schematic = read(args.schematic[0]) if args.schematic else None
-    readme = Path(args.readme)
+    readme = Path(args.output)
     locked, own = [], []
     for config in CONFIGS:
         name = Path(config).stem
