@@ -163,8 +163,7 @@ spectrum linearity cmsweep: $(VENV)/ready
 # runs in DOC_DIR (build/signoff after .ci/run); DOC_RUN names that run in the documents
 DOC_DIR ?= build/signoff
 DOC_RUN ?= the runs in $(DOC_DIR)
-DOC_VALUES = $(subst $(eval) ,$(comma),$(foreach config,tamsa tamsa_ota tamsa_lvtail,$(config)=$(DOC_DIR)/$(config)/spec/values.csv))
-comma := ,
+DOC_VALUES = tamsa=$(DOC_DIR)/tamsa/spec/values.csv,tamsa_ota=$(DOC_DIR)/tamsa_ota/spec/values.csv,tamsa_lvtail=$(DOC_DIR)/tamsa_lvtail/spec/values.csv
 .PHONY: docs
 docs:
 	$(PYTHON) doc/results.py '$(DOC_VALUES)' '$(DOC_RUN)'

@@ -1,4 +1,4 @@
-"""Writes doc/corners.md: each row's worst figure at each corner, from two signoff runs.
+"""Writes doc/corners.md: each row's worst figure at each corner, from one or two signoff runs.
 
 python3 doc/corners.py NAME=CSV[,NAME=CSV...] "RUN" [--schematic NAME=CSV[,NAME=CSV...] "RUN"] [OUTPUT]
 
@@ -9,7 +9,7 @@ the common-mode ends and samples that the row runs there.
 import sys
 from pathlib import Path
 
-from results import CONFIGS, arguments, limit, read, rows_of, worst
+from results import CONFIGS, NO_FIGURE, arguments, limit, read, rows_of, worst
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "fs_hot"]
 
@@ -37,7 +37,7 @@ def table(title, values, command):
         for row in rows_of(config):
             entries = values.get((name, row["name"]), [])
             if not entries:
-                lines.append(f"| {name} | {row['name']} | {limit(row)} | no figure in this run |"
+                lines.append(f"| {name} | {row['name']} | {limit(row)} | {NO_FIGURE} |"
                              + " |" * (len(CORNERS) - 1))
                 continue
             lines.append(f"| {name} | {row['name']} | {limit(row)} | "

@@ -15,13 +15,13 @@ import sys
 from pathlib import Path
 
 from corners import CORNERS, at_corner
-from results import CONFIGS, limit, read, rows_of
+from results import CONFIGS, NO_FIGURE, limit, read, rows_of
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# the output common-mode reference on pin vocm, and a full-scale output's swing per side about
-# the hold common mode (1 Vpp differential); the plan asks 0.6 to 1.1 V per side
-VOCM = 0.85
+# vocm's source in a bench deck; a full-scale output's swing per side about the hold common mode
+# (1 Vpp differential); the plan asks 0.6 to 1.1 V per side
+VOCM_SOURCE = re.compile(r"^vocm\s+\S+\s+0\s+(?:dc\s+)?([-+0-9.eE]+)\s*$", re.IGNORECASE)
 SWING = 0.25
 PLAN_LOW = 0.6
 
@@ -100,7 +100,7 @@ def characteristics(values, run):
                 label += " (stretch)"
             where = view if row["name"] != "model" else "model against the extracted core"
             if not found:
-                lines.append(f"| {label} | {CELL_CONDITIONS.get((name, row['name']), CONDITIONS.get(row['name'], ''))} | | no figure in this run | | "
+                lines.append(f"| {label} | {CELL_CONDITIONS.get((name, row['name']), CONDITIONS.get(row['name'], ''))} | | {NO_FIGURE} | | "
                              f"{row.get('unit', '')} | {limit(row)} | {where} |")
                 continue
             typ = number(found["tt"]) if "tt" in found else ""
@@ -160,8 +160,10 @@ def replace(text, mark, lines):
 
 def output_common_mode(folder, run):
     """Hold common mode at each corner and VICM from the dmloop runs under the folder."""
-    found = {}
+    found, vocms = {}, set()
     for log in runs(folder, "spec/dmloop/*/run.log"):
+        vocms |= {float(match.group(1)) for match in
+                  map(VOCM_SOURCE.match, (log.parent / "run.sp").read_text().splitlines()) if match}
         corner, sep, vicm = log.parent.name.partition("_vicm_")
         if corner not in CORNERS or not sep:
             sys.exit(f"{log}: no corner and VICM in the folder's name")
@@ -174,7 +176,10 @@ def output_common_mode(folder, run):
     missing = [f"{c} VICM {v}" for c in CORNERS for v in vicms if (c, v) not in found]
     if not found or missing:
         sys.exit(f"{folder}: no dmloop run at {', '.join(missing) or 'any corner'}")
-    lines = [f"The output common mode in hold sits under vocm ({VOCM:g} V). The figures are the hold "
+    if len(vocms) != 1:
+        sys.exit(f"{folder}: the dmloop decks set vocm to {sorted(vocms)}, expected one level")
+    vocm = vocms.pop()
+    lines = [f"The output common mode in hold sits under vocm ({vocm:g} V). The figures are the hold "
              "operating points that the dmloop bench prints (op_hold_ocm: .op of the hold "
              "configuration started from the node voltages 40 ns into the sixteenth hold, which "
              f"the op_dmloop row holds within 5 mV of the transient), from {run}:", "",
@@ -184,7 +189,7 @@ def output_common_mode(folder, run):
         lines.append(f"| {corner} | " + " | ".join(f"{found[(corner, v)]:.3f}" for v in vicms) + " | V |")
     lowest = min(found, key=found.get)
     typical = min(found[(c, v)] for c, v in found if c == "tt")
-    under = sorted(1e3 * (VOCM - value) for value in found.values())
+    under = sorted(1e3 * (vocm - value) for value in found.values())
     low, low_tt = found[lowest] - SWING, typical - SWING
     relation = "under" if low < PLAN_LOW else "within"
     lines += ["", f"That is {under[0]:.0f} to {under[-1]:.0f} mV under vocm. With a full-scale output "

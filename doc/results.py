@@ -20,6 +20,8 @@ from pathlib import Path
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 CONFIGS = ["signoff/tamsa.toml", "signoff/tamsa_ota.toml", "signoff/tamsa_lvtail.toml"]
+# what a table says for a row that the run gave no figure
+NO_FIGURE = "no figure in this run"
 
 # rows whose figure the model gives too, and the model bench's row that carries it
 MODEL_ROWS = {
@@ -54,17 +56,15 @@ def read(items):
                 try:
                     value = float(entry["value"])
                 except ValueError:
-                    # the row's cell then says that the run gave no figure
-                    print(f"{path}: {entry['row']} at {entry['where']} has no number: "
-                          f"{entry['value']!r}", file=sys.stderr)
-                    continue
+                    sys.exit(f"{path}: {entry['row']} at {entry['where']} has no number: "
+                             f"{entry['value']!r}")
                 values.setdefault((name, entry["row"]), []).append((value, entry["where"]))
     return values
 
 
 def worst(row, entries):
     if not entries:
-        return "no figure in this run"
+        return NO_FIGURE
     if "min" in row and "max" not in row:
         value, where = min(entries)
     elif "max" in row and "min" not in row:
